@@ -1,0 +1,66 @@
+* amplify-phase steady state for the ac, stability and noise benches.
+* phases are static; the bench-only dc elements at the summing nodes, the plates and ctl
+* set the operating point that the clocked circuit reaches and vanish in band.
+
+vdd vdda 0 {vdd}
+vss vssa 0 0
+vcmsrc vcms 0 {vdd/2}
+rcm vcms vcm 1k
+iref vdda ibias 10u
+vrail srcp 0 {vcore}
+rtapp srcp vinp 200
+rtapn srcp vinn 200
+
+* static phases: phi2 unless a bench sets ph1 = 1
+.param ph1 = 0
+vp1e p1e 0 {ph1 * vdd}
+vp1eb p1eb 0 {(1 - ph1) * vdd}
+vp1d p1d 0 {ph1 * vdd}
+vp1db p1db 0 {(1 - ph1) * vdd}
+vp2 p2 0 {(1 - ph1) * vdd}
+vp2b p2b 0 {ph1 * vdd}
+vck ck 0 {(1 - ph1) * vdd}
+vrst rst 0 {ph1 * vdd}
+vpre preset 0 0
+vpd pd 0 0
+
+xsmp vinp vinn plp pln sump sumn voutp voutn vcm vcmi p1e p1eb p1d p1db p2 p2b vdda vssa sampler
+xota oinp oinn oap oan ctl vbp vbpc vbn vbnc xp xn yp yn gnpa gnna gppa gpna vdda vssa ota
+xbn xp xn gnn gnp gnna gnpa vbp vbpc vbn vbnc vdda vssa boost_n
+xbp yp yn gpn gpp gpna gppa vbp vbpc vbn vbnc vdda vssa boost_p
+xcm voutp voutn vcm vbn ctl preset p1d p1db p2 p2b vdda vssa cmfb
+xbs ibias pd vbp vbpc vbn vbnc vcmi vdda vssa bias
+xadc voutp voutn vcm ck rst vdda vssa adc_load
+xcwsp sump vssa cparasitic c=10f
+xcwsn sumn vssa cparasitic c=10f
+xcwcl ctl vssa cparasitic c=5f
+
+* loop probes: series voltage and shunt current at the ota outputs and at both booster outputs
+vpop oap voutp dc 0 ac 0
+vpon oan voutn dc 0 ac 0
+ipop 0 voutp dc 0 ac 0
+ipon 0 voutn dc 0 ac 0
+vpnp gnp gnpa dc 0 ac 0
+vpnn gnn gnna dc 0 ac 0
+ipnp 0 gnpa dc 0 ac 0
+ipnn 0 gnna dc 0 ac 0
+vppp gpp gppa dc 0 ac 0
+vppn gpn gpna dc 0 ac 0
+ippp 0 gppa dc 0 ac 0
+ippn 0 gpna dc 0 ac 0
+
+* dc ties: summing nodes to vcmi, plates to the rail, ctl to its charge-balance value
+rdcsp sump vcmi 100meg noisy=0
+rdcsn sumn vcmi 100meg noisy=0
+rdcpp plp srcp 100meg noisy=0
+rdcpn pln srcp 100meg noisy=0
+bctl ctlref 0 v = v(vbn) + (v(voutp) + v(voutn)) / 2 - v(vcm)
+rctl ctlref ctl 10meg noisy=0
+
+* slow differential servo: holds the output difference at vdm (0 unless a bench sets it)
+.param vdm = 0
+bdm dm0 0 v = v(voutp) - v(voutn) - {vdm}
+rdm dm0 dm1 1g noisy=0
+cdm dm1 0 1
+gdmp 0 sump dm1 0 1u
+gdmn sumn 0 dm1 0 1u

@@ -1,0 +1,23 @@
+* supplies and references
+vdd vdda 0 {vdd}
+vss vssa 0 0
+vcmsrc vcms 0 {vdd/2}
+rcm vcms vcm 1k
+iref vdda ibias 10u
+
+* shunt taps, 200 ohm of sense line each
+rtapp srcp vinp 200
+rtapn srcn vinn 200
+
+* phases through 50 ohm, separately to the adc
+rphi1 phi1s phi1 50
+rphi2 phi2s phi2 50
+rrst phi1s rst 50
+rck phi2s ck 50
+
+* control pins
+rpd pds pd 50
+rpre pres preset 50
+
+xdut vdda vssa vinp vinn vcm ibias pd preset phi1 phi2 voutp voutn wattsense
+xadc voutp voutn vcm ck rst vdda vssa adc_load

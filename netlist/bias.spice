@@ -1,0 +1,44 @@
+* wide-swing cascode bias from the 10 ua reference, with power-down
+.subckt bias ibias pd vbp vbpc vbn vbnc vcmi vdda vssa
+
+* power-down inverter
+xpdi1 pdb pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xpdi2 pdb pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* vbn: sink replica under a cascode replica, fed by ibias
+xmn2 ibias vbnc nb1 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ main cascode density, keeps nb1 near the folding node
+xmn1 nb1 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ main sink density, 10 ua
+xrf ibias vbn vssa rhigh w=0.5u l=7u $ about 20 kohm into the sink gates, filters the reference
+
+* vbnc: cascode replica over 0.19 v
+xmn4 vbnc vbnc nb2 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ main cascode density
+xrn nb2 vssa vssa rppd w=0.5u l=38u $ 19.4 kohm, sets the folding node, flat over temperature
+xmp5 vbnc vbpc pb5 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ 10 ua into the vbnc branch
+xmp6 pb5 vbp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ main source density
+
+* vbp: source replica over a cascode replica, pulled by a cascoded sink
+xmp1 pb1 vbp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ main source density, 10 ua
+xmp2 vbp vbpc pb1 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ main cascode density, keeps pb1 near y
+xmn5 vbp vbnc nb5 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
+xmn6 nb5 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
+
+* vbpc: 0.19 v over a cascode replica
+xrp vdda pb3 vssa rppd w=0.5u l=34u $ 17.4 kohm, sets the pmos source node
+xmp4 vbpc vbpc pb3 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ main cascode density
+xmn7 vbpc vbnc nb7 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
+xmn8 nb7 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
+
+* vcmi: tail headroom across a resistor, then an input pair replica
+xrc vdda sr vssa rppd w=0.5u l=38u $ 19.4 kohm, 0.19 v for the tail at 10 ua
+xmp9 sr vcmi vcmi sr sg13_lv_pmos w=10u l=0.26u ng=1 $ input pair density
+xmn9 vcmi vbnc nb9 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
+xmn10 nb9 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
+xcd vcmi vssa cap_cmim w=25.8u l=25.8u $ 1 pf, holds vcmi while the summing nodes switch
+
+* power-down clamps
+xpd1 ibias pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ takes the reference current
+xpd2 vbnc pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xpd3 vcmi pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xpd4 vbp pdb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+xpd5 vbpc pdb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+.ends bias

@@ -1,0 +1,30 @@
+* auxiliary amplifier for the nmos cascodes: pmos-input folded cascode with its own cm loop
+* senp and senn sense the common mode at the cascode gates, so a probe there breaks both loops
+.subckt boost_n inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa
+
+* input stage
+xmt tail vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=2 $ 20 ua from the main source density
+xm1 f1 inp tail tail sg13_lv_pmos w=12u l=0.26u ng=2 $ gm/id 18, inputs sit near 0.2 v
+xm2 f2 inn tail tail sg13_lv_pmos w=12u l=0.26u ng=2 $ gm/id 18
+
+* folding sinks and cascodes
+xm3a f1 vbn vssa vssa sg13_lv_nmos w=10.5u l=1.5u ng=2 $ 20 ua, main sink density
+xm3b f2 vbn vssa vssa sg13_lv_nmos w=10.5u l=1.5u ng=2 $ 20 ua
+xm4a outn vbnc f1 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua, main cascode density
+xm4b outp vbnc f2 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
+
+* loads, sources steered by the cm loop
+xm5a outn vbpc dn vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ 10 ua, main cascode density
+xm5b outp vbpc dp vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ 10 ua
+xm6a dn pc vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ 10 ua at the cm balance
+xm6b dp pc vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ 10 ua at the cm balance
+
+* cm loop: common-source quad against vbnc, no resistive load on the outputs
+xmct ct vbn vssa vssa sg13_lv_nmos w=4.2u l=1.5u ng=1 $ 8 ua
+xmc1 pm senp ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 18, vgs tracks the cascode gate level
+xmc2 pm senn ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 18
+xmc3 pc vbnc ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 18
+xmc4 pc vbnc ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 18
+xmd pc pc vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 $ 4 ua diode, loads are a 2.5x mirror
+xmdm pm pm vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 $ matches the drains of the error pair
+.ends boost_n

@@ -1,0 +1,177 @@
+import os
+import struct
+
+import pytest
+
+import make_cases
+from conftest import FIGURE
+
+
+def assert_failed(run):
+    assert run.returncode != 0
+    assert run.figures == {}
+    assert run.stderr.strip()
+
+
+def assert_plain_lines(run):
+    for line in run.stdout.splitlines():
+        assert FIGURE.match(line) or " = " not in line, line
+
+
+def test_staircase(run_post, cases):
+    run = run_post("staircase", "--dir", cases / "staircase")
+    assert run.returncode == 0, run.stderr
+    assert set(run.figures) == {"worst_error_pct", "first_ocm_mv"}
+    expected = 100 * make_cases.STAIRCASE_GAIN_ERROR * make_cases.GAIN * 0.075 / 0.300
+    assert run.figures["worst_error_pct"] == pytest.approx(expected, rel=0.01)
+    assert run.figures["first_ocm_mv"] == pytest.approx(1e3 * make_cases.STAIRCASE_FIRST_OCM,
+                                                        rel=0.01)
+    assert "cycle 1: vin 0.000 mV" in run.stdout
+    assert_plain_lines(run)
+
+
+def test_staircase_swapped_sign_reads_far_out(run_post, cases):
+    run = run_post("staircase", "--dir", cases / "staircase_swapped")
+    assert run.returncode == 0, run.stderr
+    assert run.figures["worst_error_pct"] > 100
+
+
+def test_gain(run_post, cases):
+    run = run_post("gain", "--dir", cases / "gain")
+    assert run.returncode == 0, run.stderr
+    assert set(run.figures) == {"gain_error_pct"}
+    assert run.figures["gain_error_pct"] == pytest.approx(100 * make_cases.GAIN_ERROR, rel=0.01)
+    assert_plain_lines(run)
+
+
+def test_gain_swapped_sign_fails(run_post, cases):
+    assert_failed(run_post("gain", "--dir", cases / "gain_swapped"))
+
+
+@pytest.mark.parametrize("name, taus", [("settling_rise_fast", make_cases.SETTLING_RISE_FAST),
+                                        ("settling_fall_fast", make_cases.SETTLING_FALL_FAST)])
+def test_settling(run_post, cases, name, taus):
+    run = run_post("settling", "--dir", cases / name)
+    assert run.returncode == 0, run.stderr
+    assert run.figures["t_settle_ns"] == pytest.approx(make_cases.settling_expected(*taus),
+                                                       rel=0.02)
+    assert_plain_lines(run)
+
+
+def test_settling_cascode_only_with_column(run_post, cases):
+    without = run_post("settling", "--dir", cases / "settling_rise_fast")
+    assert "min_cascode_ua" not in without.figures
+    run = run_post("settling", "--dir", cases / "settling_fall_fast")
+    expected = 1e6 * (make_cases.CASCODE_NOMINAL - make_cases.CASCODE_DIP)
+    assert run.figures["min_cascode_ua"] == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_truncated_fails(run_post, cases):
+    assert_failed(run_post("settling", "--dir", cases / "settling_truncated"))
+
+
+def test_startup(run_post, cases):
+    run = run_post("startup", "--dir", cases / "startup_wakes")
+    assert run.returncode == 0, run.stderr
+    assert run.figures["wake_cycles"] == make_cases.STARTUP_WAKE
+    assert run.figures["first_ocm_mv"] == pytest.approx(-300)
+    assert_plain_lines(run)
+
+
+def test_startup_release_option(run_post, cases):
+    # five cycles earlier, still powered down, so the count grows by five
+    release = (make_cases.RELEASE_CYCLES - 5) * make_cases.PERIOD
+    run = run_post("startup", "--dir", cases / "startup_wakes", "--release-ns", release)
+    assert run.returncode == 0, run.stderr
+    assert run.figures["wake_cycles"] == make_cases.STARTUP_WAKE + 5
+
+
+def test_startup_never_wakes_fails(run_post, cases):
+    assert_failed(run_post("startup", "--dir", cases / "startup_never"))
+
+
+@pytest.mark.parametrize("bench", ["pm", "pm_diff", "pm_cm"])
+def test_pm(run_post, cases, bench):
+    run = run_post(bench, "--dir", cases / "pm_two_pole")
+    assert run.returncode == 0, run.stderr
+    assert set(run.figures) == {"pm_deg", "ugf_mhz"}
+    unity, margin = make_cases.two_pole_expected()
+    assert run.figures["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert run.figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert_plain_lines(run)
+
+
+def test_pm_no_crossing_fails(run_post, cases):
+    assert_failed(run_post("pm", "--dir", cases / "pm_no_crossing"))
+
+
+@pytest.mark.parametrize("bench", ["pm_boost_n", "pm_boost_p"])
+@pytest.mark.parametrize("name, worse", [("pm_boost_dm_worse", "dm"), ("pm_boost_cm_worse", "cm")])
+def test_pm_boost_takes_worse_loop(run_post, cases, bench, name, worse):
+    run = run_post(bench, "--dir", cases / name)
+    assert run.returncode == 0, run.stderr
+    assert set(run.figures) == {"pm_deg", "pm_dm_deg", "pm_cm_deg", "ugf_mhz"}
+    expected = {mode: make_cases.two_pole_expected(dc, poles)
+                for mode, (dc, poles) in make_cases.BOOST_LOOPS[name].items()}
+    for mode, (unity, margin) in expected.items():
+        assert run.figures[f"pm_{mode}_deg"] == pytest.approx(margin, abs=0.5)
+    assert min(expected, key=lambda mode: expected[mode][1]) == worse
+    unity, margin = expected[worse]
+    assert run.figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert run.figures["ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert f"worse margin in the {worse} loop" in run.stdout
+    assert_plain_lines(run)
+
+
+@pytest.mark.parametrize("name, file", [("pm_boost_missing_cm", "loop_cm.txt"),
+                                        ("pm_boost_no_crossing", "loop_cm.txt"),
+                                        ("pm_boost_garbled", "loop_dm.txt"),
+                                        ("pm_two_pole", "loop_dm.txt")])
+def test_pm_boost_broken_loop_fails(run_post, cases, name, file):
+    run = run_post("pm_boost_n", "--dir", cases / name)
+    assert_failed(run)
+    assert file in run.stderr
+
+
+def test_pm_reads_only_loop_txt(run_post, cases):
+    assert_failed(run_post("pm", "--dir", cases / "pm_boost_dm_worse"))
+
+
+def test_garbled_and_missing_inputs_fail(run_post, cases, tmp_path):
+    assert_failed(run_post("staircase", "--dir", cases / "garbled"))
+    assert_failed(run_post("staircase", "--dir", tmp_path))
+    assert_failed(run_post("gain", "--dir", tmp_path / "absent"))
+
+
+def test_run_folder_from_environment(run_post, cases):
+    environment = dict(os.environ, SIGNOFF_DIR=str(cases / "gain"))
+    run = run_post("gain", env=environment)
+    assert run.returncode == 0, run.stderr
+    assert run.figures["gain_error_pct"] == pytest.approx(100 * make_cases.GAIN_ERROR, rel=0.01)
+
+    # --dir wins over the environment
+    run = run_post("gain", "--dir", cases / "gain_swapped", env=environment)
+    assert_failed(run)
+
+    environment.pop("SIGNOFF_DIR")
+    assert_failed(run_post("gain", env=environment))
+
+
+def test_unknown_bench_fails(run_post, cases):
+    assert_failed(run_post("nothing", "--dir", cases / "gain"))
+
+
+def test_plot_staircase(run_module, cases, tmp_path):
+    output = tmp_path / "staircase.png"
+    run = run_module("wattsense.plot", "staircase", cases / "staircase", output)
+    assert run.returncode == 0, run.stderr
+    header = output.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = struct.unpack(">II", header[16:24])
+    assert (width, height) == (800, 500)
+
+
+def test_plot_fails_on_garbled_input(run_module, cases, tmp_path):
+    run = run_module("wattsense.plot", "staircase", cases / "garbled", tmp_path / "out.png")
+    assert run.returncode != 0
+    assert not (tmp_path / "out.png").exists()
