@@ -3,28 +3,6 @@
 .include netlist/wattsense.spice
 .include benches/frontend.inc
 
-vrail srcp 0 {vcore}
-vdrop srcp srcn pwl(0 0 75n 0 76n 0.075 350n 0.075 351n 0)
-
-* two normal half cycles, then two amplify phases of 400 ns
-vphi1 phi1s 0 pwl(0 {vdd} 47n {vdd} 47.2n 0 100n 0 100.2n {vdd} 147n {vdd} 147.2n 0
-+ 553n 0 553.2n {vdd} 600n {vdd} 600.2n 0)
-vphi2 phi2s 0 pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 550n {vdd} 550.2n 0
-+ 603n 0 603.2n {vdd} 1003n {vdd} 1003.2n 0)
-vpd pds 0 0
-vpre pres 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
-
-.save v(phi2) v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
-+ @n.xdut.xota.xm5p.nsg13_lv_nmos[ids]
-.tran 0.05n 1006n
-
-.control
-run
-let vadc = v(xadc.topp) - v(xadc.botp) - v(xadc.topn) + v(xadc.botn)
-let phi2 = v(phi2)
-let icas = @n.xdut.xota.xm5p.nsg13_lv_nmos[ids]
-set wr_singlescale
-set wr_vecnames
-wrdata settling.txt phi2 vadc icas
-.endc
+.param vstep = 0.075
+.include benches/settling.inc
 .end

@@ -35,6 +35,14 @@ xmn9 vcmi vbnc nb9 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
 xmn10 nb9 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
 xcd vcmi vssa cap_cmim w=25.8u l=25.8u $ 1 pf, holds vcmi while the summing nodes switch
 
+* start-up: the vbnc, vbp and vbpc loops also rest with no current, so vbp and vbpc are
+* pulled low until vbnc reaches a threshold; the sense inverter then holds the pull-downs off
+xsu1 stg vssa vdda vdda sg13_lv_pmos w=0.5u l=10u ng=1 $ weak load, under 1 ua when running
+xsu2 stg vbnc vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ trips near 0.35 v, vbnc runs at 0.6 v
+xsu3 vbp stg vssa vssa sg13_lv_nmos w=0.5u l=1u ng=1 $ pull-down, weak against the vbp diode
+xsu5 vbpc stg vssa vssa sg13_lv_nmos w=0.5u l=1u ng=1 $ pull-down, weak against the vbpc diode
+xsu4 stg pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ off while powered down
+
 * power-down clamps
 xpd1 ibias pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ takes the reference current
 xpd2 vbnc pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1

@@ -16,15 +16,19 @@ xm4b outp vbnc f2 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
 * loads, sources steered by the cm loop
 xm5a outn vbpc dn vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ 10 ua, main cascode density
 xm5b outp vbpc dp vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ 10 ua
-xm6a dn pc vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ 10 ua at the cm balance
-xm6b dp pc vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ 10 ua at the cm balance
+xm6a dn pc vdda vdda sg13_lv_pmos w=5.2u l=0.26u ng=1 $ 10 ua at the cm balance, short for a fast pc node
+xm6b dp pc vdda vdda sg13_lv_pmos w=5.2u l=0.26u ng=1 $ 10 ua at the cm balance
 
 * cm loop: common-source quad against vbnc, no resistive load on the outputs
 xmct ct vbn vssa vssa sg13_lv_nmos w=4.2u l=1.5u ng=1 $ 8 ua
-xmc1 pm senp ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 18, vgs tracks the cascode gate level
-xmc2 pm senn ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 18
-xmc3 pc vbnc ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 18
-xmc4 pc vbnc ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 18
-xmd pc pc vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 $ 4 ua diode, loads are a 2.5x mirror
-xmdm pm pm vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 $ matches the drains of the error pair
+xmc1 pm senp ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 21, vgs tracks the cascode gate level
+xmc2 pm senn ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 21
+xmc3 pc vbnc ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 21
+xmc4 pc vbnc ct vssa sg13_lv_nmos w=2u l=0.5u ng=1 $ gm/id 21
+xmd pc pc vdda vdda sg13_lv_pmos w=2.08u l=0.26u ng=1 $ 4 ua diode, loads are a 2.5x mirror
+xmdm pm pm vdda vdda sg13_lv_pmos w=2.08u l=0.26u ng=1 $ matches the drains of the error pair
+
+* output load, halves both loop unity-gain frequencies
+xcop outp vssa cap_cmim w=7.3u l=7.3u $ 80 ff, dm loop near 200 mhz
+xcon outn vssa cap_cmim w=7.3u l=7.3u $ 80 ff
 .ends boost_n

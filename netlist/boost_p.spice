@@ -16,15 +16,15 @@ xm4b outp vbpc f2 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ 10 ua
 * loads, sinks steered by the cm loop
 xm5a outn vbnc dn vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua, main cascode density
 xm5b outp vbnc dp vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
-xm6a dn nc vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua at the cm balance
-xm6b dp nc vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua at the cm balance
+xm6a dn nc vssa vssa sg13_lv_nmos w=1.75u l=0.5u ng=1 $ 10 ua at the cm balance
+xm6b dp nc vssa vssa sg13_lv_nmos w=1.75u l=0.5u ng=1 $ 10 ua at the cm balance
 
 * cm loop: common-source quad against vbpc, no resistive load on the outputs
 xmct ct vbp vdda vdda sg13_lv_pmos w=8u l=0.5u ng=1 $ 8 ua
-xmc1 nm senp ct ct sg13_lv_pmos w=6u l=0.26u ng=1 $ gm/id 18, vsg tracks the cascode gate level
-xmc2 nm senn ct ct sg13_lv_pmos w=6u l=0.26u ng=1 $ gm/id 18
-xmc3 nc vbpc ct ct sg13_lv_pmos w=6u l=0.26u ng=1 $ gm/id 18
-xmc4 nc vbpc ct ct sg13_lv_pmos w=6u l=0.26u ng=1 $ gm/id 18
-xmd nc nc vssa vssa sg13_lv_nmos w=2.1u l=1.5u ng=1 $ 4 ua diode, loads are a 2.5x mirror
-xmdm nm nm vssa vssa sg13_lv_nmos w=2.1u l=1.5u ng=1 $ matches the drains of the error pair
+xmc1 nm senp ct ct sg13_lv_pmos w=6u l=0.26u ng=1 $ gm/id 23, vsg tracks the cascode gate level
+xmc2 nm senn ct ct sg13_lv_pmos w=6u l=0.26u ng=1 $ gm/id 23
+xmc3 nc vbpc ct ct sg13_lv_pmos w=6u l=0.26u ng=1 $ gm/id 23
+xmc4 nc vbpc ct ct sg13_lv_pmos w=6u l=0.26u ng=1 $ gm/id 23
+xmd nc nc vssa vssa sg13_lv_nmos w=0.7u l=0.5u ng=1 $ 4 ua diode, loads are a 2.5x mirror
+xmdm nm nm vssa vssa sg13_lv_nmos w=0.7u l=0.5u ng=1 $ matches the drains of the error pair
 .ends boost_p

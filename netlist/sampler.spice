@@ -2,11 +2,11 @@
 
 * input gates
 * pmos carries the 0.7 v common mode, ron 390 ohm at ss_cold, vin 0.66 v
-xinpp plp p1db vinp vdda sg13_lv_pmos w=48u l=0.13u ng=4
+xinpp plp p1db vinp vdda sg13_lv_pmos w=48u l=0.13u ng=6
 * nmos half for symmetry only, off above 0.6 v at 1.08 v
 xinpn plp p1d vinp vssa sg13_lv_nmos w=8u l=0.13u ng=1
 * same as xinpp
-xinnp pln p1db vinn vdda sg13_lv_pmos w=48u l=0.13u ng=4
+xinnp pln p1db vinn vdda sg13_lv_pmos w=48u l=0.13u ng=6
 * same as xinpn
 xinnn pln p1d vinn vssa sg13_lv_nmos w=8u l=0.13u ng=1
 

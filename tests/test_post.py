@@ -39,7 +39,7 @@ def test_staircase_swapped_sign_reads_far_out(run_post, cases):
 def test_gain(run_post, cases):
     run = run_post("gain", "--dir", cases / "gain")
     assert run.returncode == 0, run.stderr
-    assert set(run.figures) == {"gain_error_pct"}
+    assert set(run.figures) == {"gain_error_pct", "first_ocm_mv"}
     assert run.figures["gain_error_pct"] == pytest.approx(100 * make_cases.GAIN_ERROR, rel=0.01)
     assert_plain_lines(run)
 

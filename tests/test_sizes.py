@@ -8,6 +8,13 @@ SIZED = {device: sizing.size(device) for device in DEVICES}
 CASES = [(device, name) for device in DEVICES for name in device.instances]
 
 
+LISTED = {(device.block, name) for device, name in CASES}
+
+
+def test_netlists_found():
+    assert NETLIST_FILES, f"no netlists in {sizing.NETLISTS}"
+
+
 @pytest.mark.parametrize("path", NETLIST_FILES, ids=[path.name for path in NETLIST_FILES])
 def test_netlist_parses(path):
     assert sizing.read_subcircuits(path)
@@ -16,7 +23,7 @@ def test_netlist_parses(path):
 def problems_in(folder, device, name):
     path = folder / f"{device.block}.spice"
     if not path.exists():
-        pytest.skip(f"{folder.name}/{device.block}.spice is not written yet")
+        return [f"{device.block}/{name}: no {path.name}"]
     return sizing.check_instance(device, name, sizing.read_subcircuits(path), SIZED[device].w)
 
 
@@ -25,10 +32,17 @@ def test_netlist_matches_list(device, name):
     assert problems_in(sizing.NETLISTS, device, name) == []
 
 
-def test_missing_block_is_skipped_and_missing_instance_fails(tmp_path):
+@pytest.mark.parametrize("path", NETLIST_FILES, ids=[path.name for path in NETLIST_FILES])
+def test_every_transistor_is_listed(path):
+    unlisted = [f"{block}/{name}" for block, instances in sizing.read_subcircuits(path).items()
+                for name, (model, _) in instances.items()
+                if model in sizing.MODELS.values() and (block, name) not in LISTED]
+    assert unlisted == []
+
+
+def test_missing_block_or_instance_fails(tmp_path):
     device, name = CASES[0]
-    with pytest.raises(pytest.skip.Exception, match=f"{device.block}.spice is not written yet"):
-        problems_in(tmp_path, device, name)
+    assert problems_in(tmp_path, device, name) == [f"{device.block}/{name}: no {device.block}.spice"]
     (tmp_path / f"{device.block}.spice").write_text(f".subckt {device.block} a b\n.ends\n")
     assert problems_in(tmp_path, device, name) == [f"{device.block}/{name}: instance missing"]
 

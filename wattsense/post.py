@@ -58,7 +58,7 @@ def gain(folder, options):
     value = measure.gain_error(vin, samples)
     lines = [_cycle_line(number, cycle) for number, cycle in enumerate(cycles)]
     lines.append(f"low level from cycle {low}, high level from cycle {high}")
-    return lines, [("gain_error_pct", value)]
+    return lines, [("gain_error_pct", value), ("first_ocm_mv", cycles[0].ocm * 1e3)]
 
 
 def settling(folder, options):

@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+STAIRCASE_RUN := build/signoff/wattsense.sim.staircase/spec/staircase/tt
+
+.PHONY: setup tables headroom main test pytest signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib pytest
+
+tables: setup
+	$(PYTHON) sizing/make_tables.py
+	git diff --exit-code --stat -- sizing/tables
+
+headroom:
+	$(PYTHON) benches/make_headroom.py
+	git diff --exit-code --stat -- benches/headroom.ngs
+
+# staircase at typical: every cycle's input, sample and error, and a plot
+main: setup
+	signoff sim signoff/wattsense.toml staircase --corner tt
+	cat $(STAIRCASE_RUN)/post.log
+	$(PYTHON) -m wattsense.plot staircase $(STAIRCASE_RUN) build/staircase_tt.png
+	@echo "plot: build/staircase_tt.png"
+
+pytest: tables headroom
+	$(PYTHON) -m pytest -q tests
+
+signoff: tables headroom
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
