@@ -2,6 +2,9 @@
 * phases are static; the bench-only dc elements at the summing nodes, the plates and ctl
 * set the operating point that the clocked circuit reaches and vanish in band.
 
+.include netlist/wattsense.spice
+.include benches/reference.inc
+
 vdd vdda 0 {vdd}
 vss vssa 0 0
 vcmsrc vcms 0 {vdd/2}
@@ -49,9 +52,12 @@ vppn gpn gpna dc 0 ac 0
 ippp 0 gppa dc 0 ac 0
 ippn 0 gpna dc 0 ac 0
 
-* dc ties: summing nodes to vcmi, plates to the rail, ctl to its charge-balance value
-rdcsp sump vcmi 100meg noisy=0
-rdcsn sumn vcmi 100meg noisy=0
+* dc ties: summing nodes to their level in the clocked circuit (vsum, set by benches/reference.ngs),
+* plates to the rail, ctl to its charge-balance value
+.param vsum = 0.5
+vsumref sumref 0 {vsum}
+rdcsp sump sumref 100meg noisy=0
+rdcsn sumn sumref 100meg noisy=0
 rdcpp plp srcp 100meg noisy=0
 rdcpn pln srcp 100meg noisy=0
 bctl ctlref 0 v = v(vbn) + (v(voutp) + v(voutn)) / 2 - v(vcm)

@@ -14,6 +14,7 @@ bqn qn 0 v = v(sumn) - v(pln) + 0.25 * (v(sumn) - v(voutn)) + 0.28 * v(sumn)
 
 
 .control
+source benches/reference.ngs
 alterparam ph1 = 1
 reset
 op
@@ -26,7 +27,7 @@ set vn_charge = "$&vn_charge"
 alterparam ph1 = 0
 reset
 op
-echo "op phi2: sum $&v(sump) $&v(sumn), vocm $&v(voutp) $&v(voutn)"
+source benches/op_check.ngs
 alter vrail acmag=1
 noise v(xadc.topp, xadc.topn) vrail dec 20 10k 10g
 let vn_out = onoise_total
@@ -37,6 +38,8 @@ let vn_phi2_uv = $vn_out / 4 * 1e6
 let vn_in_uv = sqrt(vn_phi1_uv^2 + vn_phi2_uv^2)
 echo "vn_phi1_uv = $&vn_phi1_uv"
 echo "vn_phi2_uv = $&vn_phi2_uv"
-echo "vn_in_uv = $&vn_in_uv"
+if $op_ok
+  echo "vn_in_uv = $&vn_in_uv"
+end
 .endc
 .end

@@ -9,6 +9,8 @@ eip oinp vcmi acin dms 1
 ein oinn vcmi dms acin 1
 
 .control
+source benches/reference.ngs
+set op_ok = 0
 set worst_gain = 1000
 set worst_headroom = 10
 foreach vdm 0 0.3 -0.3
@@ -16,6 +18,9 @@ foreach vdm 0 0.3 -0.3
   reset
   op
   echo "op at vdm $vdm: vout $&v(voutp) $&v(voutn), x $&v(xp) $&v(xn), y $&v(yp) $&v(yn), ctl $&v(ctl)"
+  if $vdm = 0
+    source benches/op_check.ngs
+  end
   source benches/headroom.ngs
   let headroom_mv = headroom * 1000
   echo "least vds - vdsat at vdm $vdm: $&headroom_mv mV"
@@ -33,6 +38,8 @@ foreach vdm 0 0.3 -0.3
 end
 let headroom_mv = $worst_headroom * 1000
 echo "headroom_mv = $&headroom_mv"
-echo "dc_gain_db = $worst_gain"
+if $op_ok
+  echo "dc_gain_db = $worst_gain"
+end
 .endc
 .end

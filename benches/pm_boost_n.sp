@@ -5,22 +5,25 @@ vlkp oinp sumn 0
 vlkn oinn sump 0
 
 .control
+source benches/reference.ngs
 op
-echo "op: vocm $&v(voutp) $&v(voutn), sum $&v(sump) $&v(sumn), ctl $&v(ctl), vbn $&v(vbn), vcm $&v(vcm), x $&v(xp), y $&v(yp)"
-set vprobe_p = vpnp
-set vprobe_n = vpnn
-set iprobe_p = ipnp
-set iprobe_n = ipnn
-set drv_p = gnp
-set drv_n = gnn
-set ld_p = gnpa
-set ld_n = gnna
-set differential = 1
-source benches/loop_probe.ngs
-shell mv loop.txt loop_dm.txt
-reset
-set differential = 0
-source benches/loop_probe.ngs
-shell mv loop.txt loop_cm.txt
+source benches/op_check.ngs
+if $op_ok
+  set vprobe_p = vpnp
+  set vprobe_n = vpnn
+  set iprobe_p = ipnp
+  set iprobe_n = ipnn
+  set drv_p = gnp
+  set drv_n = gnn
+  set ld_p = gnpa
+  set ld_n = gnna
+  set differential = 1
+  source benches/loop_probe.ngs
+  shell mv loop.txt loop_dm.txt
+  reset
+  set differential = 0
+  source benches/loop_probe.ngs
+  shell mv loop.txt loop_cm.txt
+end
 .endc
 .end

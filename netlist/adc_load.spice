@@ -5,10 +5,10 @@
 xk1n kb ck vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 * twice the nmos for equal edges
 xk1p kb ck vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
-* two 8 um bottom plate gates
-xk2n ke kb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1
+* two 24 um bottom plate gates
+xk2n ke kb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1
 * twice the nmos
-xk2p ke kb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1
+xk2p ke kb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1
 
 * rst buffer
 * light load on the 50 ohm source
@@ -35,14 +35,14 @@ xskn2 su sv vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xskp2 su sv vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * track gate drivers
-* two 16 um nmos gates
-xgn tg su vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1
+* two 48 um nmos gates
+xgn tg su vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1
 * twice the nmos
-xgp tg su vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1
-* two 16 um pmos gates
-xgbn tgb sv vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1
+xgp tg su vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
+* two 48 um pmos gates
+xgbn tgb sv vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1
 * twice the nmos
-xgbp tgb sv vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1
+xgbp tgb sv vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
 
 * reset delay chain
 * long channel, the track gates open before the reset closes
@@ -63,20 +63,21 @@ xl4n rd rdb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xl4p rd rdb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
 
 * track gates, open at the start of rst, after the bottom plates
-* ron 1.4 kohm at ss_cold mid swing, 0.7 ns on 0.5 pf
-xtpn inp tg topp vssa sg13_lv_nmos w=16u l=0.13u ng=2
+* wide because both halves are near threshold at mid swing at ss_cold; their charge lands in rst
+xtpn inp tg topp vssa sg13_lv_nmos w=48u l=0.13u ng=6
 * carries the upper half of the swing
-xtpp inp tgb topp vdda sg13_lv_pmos w=16u l=0.13u ng=2
+xtpp inp tgb topp vdda sg13_lv_pmos w=48u l=0.13u ng=6
 * same as xtpn
-xtnn inn tg topn vssa sg13_lv_nmos w=16u l=0.13u ng=2
+xtnn inn tg topn vssa sg13_lv_nmos w=48u l=0.13u ng=6
 * same as xtpp
-xtnp inn tgb topn vdda sg13_lv_pmos w=16u l=0.13u ng=2
+xtnp inn tgb topn vdda sg13_lv_pmos w=48u l=0.13u ng=6
 
 * bottom plate switches
 * open on the fall of ck, their charge does not depend on the signal
-xbp botp ke vcm vssa sg13_lv_nmos w=8u l=0.13u ng=1
+* in series with the track gates, vgs only 0.54 v at 1.08 v
+xbp botp ke vcm vssa sg13_lv_nmos w=24u l=0.13u ng=3
 * same as xbp
-xbn botn ke vcm vssa sg13_lv_nmos w=8u l=0.13u ng=1
+xbn botn ke vcm vssa sg13_lv_nmos w=24u l=0.13u ng=3
 
 * reset switches
 * 8 kohm at ss_cold, 47 ns is 11 time constants

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan of wattsense was reviewed before design work by reviewers who had no part in it and
+who worked concrete cases through it by hand. A second reading of the plan and the
+specification added three cases (S1 to S3). Each finding below carries the test or run that
+covers it. Figures are from the schematic (every block is still a schematic) and name their
+run as the configuration's bench and corner, for example ``signoff sim signoff/wattsense.toml
+gain --corner tt``. Rows whose result reads "not yet" wait for a part that is not built, and
+stand on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R1
+     - A top-plate transmission gate onto the 0.5 pF ADC capacitors injects charge that grows
+       with the signal (0.4 to 0.75 % of gain), and tracking and reset ended on one edge.
+     - gain_error, main rows
+     - adc_load is bottom-plate sampled. The bottom plates open on the fall of ck, the track
+       gates open at the start of rst and the reset switches close 0.5 ns later (changed from
+       the plan, see the note on track gate charge). The sample is read 1.5 ns after the fall
+       of phi2.
+     - The gain bench prints adc_slope_diff_pct, the held sample's slope against the output
+       tracked 0.2 ns before phi2 falls. Over the 30 seeds it reads 0.002 to 0.010 % at
+       ss_hot, -0.048 to 0.002 % at ss_cold and -0.008 % and above at ff_cold. The first
+       design read 1.04 % at tt.
+   * - R2
+     - Sinks and sources at gm/ID 8 leave no headroom at ss_cold and ss_hot, and the DC gain
+       falls to 70 to 72 dB.
+     - dc_gain
+     - Sinks and sources at gm/ID 12 to 14 with area for matching, cascodes near 20, the
+       folding node at 0.19 to 0.20 V from a resistor replica.
+     - ota_ac prints the gain at the balanced point and at both ends of the swing and
+       headroom_mv, the least Vds - Vdsat (PSP vdss) of every output-branch and booster
+       device. ss_cold: 92.3 dB, 37.1 mV (boost_p cascode). ss_hot: 83.0 dB and -2.8 mV,
+       because the folding sinks and their ctl part sit 3 mV inside triode, short of the
+       30 mV asked. The ss_hot margin is an open item.
+   * - R3
+     - The kit's threshold sigma is per device, each instance draws its own length, and the
+       output clamp adds gm Ron Vos, so the 3 sigma offset came to 5.8 to 6.5 mV.
+     - offset
+     - Input pair of 8 instances of 7.5 um2 (4 per side, common-centroid order), sinks of
+       126 um2 plus a 47 um2 ctl part, sources of 50 um2.
+     - offset at tt, 30 seeds: mean + 3 sigma 3.64 mV, mean - 3 sigma -3.51 mV. With the
+       pair drawn as one instance per side: R3_SINGLE.
+   * - R4
+     - The OTA drives its offset and noise current into the output reset gate while it is
+       clamped. At gm Ron of 1 the noise total reaches 173 uV.
+     - noise, offset
+     - Reset gate of a 200 um NMOS and a 40 um PMOS per side.
+     - The offset bench prints gm_ron: R4_GMRON. The phi1 noise deck has the biased and
+       clamped OTA.
+   * - R5
+     - A feedback element from output to input in an AC bench forces the input common mode,
+       and the summing nodes and ctl float in the amplify configuration.
+     - dc_gain, phase margins
+     - The amplify-phase benches tie the summing nodes through 100 Mohm to the level that a
+       clocked reference in the same deck reaches at the end of phi2, and ctl to its
+       charge-balance value through 10 Mohm. Each compares its operating point with that
+       reference and prints no figure beyond 20 mV.
+     - Every AC and noise bench at every corner. The largest difference was 11.1 mV. Before
+       the tie was moved off vcmi, the summing nodes sat 36 mV below the transient at tt.
+   * - R6
+     - Powered down, vbn is 0, so the CMFB wakes railed and needs about 27 cycles.
+     - startup
+     - cmfb has preset, which ties ctl to vbn in phi1, and Cr = Cc = 50 fF.
+     - startup: 6 cycles at tt, 7 at ss_hot, 4 at ff_cold and 8 at ss_cold. Every transient
+       bench prints first_ocm_mv. Under mismatch the gain bench's first sample sat
+       -76 to +95 mV from vcm, which stays open (output_cm_mismatch).
+   * - R7
+     - A full-scale step asks 49 to 56 uA of a 60 uA cascode branch, which nearly turns off.
+     - settling
+     - 100 uA cascode branches.
+     - settling and settling_82 print the least cascode current through the step. At 75 mV:
+       49.9 uA at tt and 45.6 uA at ff_cold. At 82 mV: 46.2 uA at tt and 41.6 uA at
+       ff_cold. Both are held at 30 uA or more by rows of the configuration.
+   * - N1
+     - The plate short adds about 36 uV of noise and wcs capacitors slow settling at ss_hot.
+     - margin
+     - Both are carried in the budget.
+     - noise and settling at ss_hot: 194.7 uV (above 170 uV, open) and 37.7 ns.
+   * - N2
+     - In the non-overlap windows the OTA sees a feedback factor near 0.5 with 36 to 46
+       degrees of margin.
+     - none
+     - No change, because the ringing decays within a few ns and charge is conserved.
+     - Covered by the staircase and settling benches, which include the windows.
+   * - N3
+     - CI time, estimated at 19 minutes on 8 cores.
+     - CI time
+     - The gain bench is short (four cycles).
+     - The CI time is recorded in the README.
+   * - S1
+     - If the bias or the OTA never wakes, every sample is the same wrong value, so a wake-up
+       judged against the run's final value reads 0 cycles.
+     - startup
+     - Each sample is judged against 4 times the applied input, within 1.8 mV, with the
+       output common mode within 20 mV of vcm.
+     - The case occurred: the first bias had a zero-current state, and the startup bench
+       reported no wake-up instead of a count (see the note on bias start-up). A synthetic
+       case of a run that never wakes must fail (tests/cases/startup_never).
+   * - S2
+     - The DVFS ramp only ever ran on two identical halves, so a zero taken at one end of
+       the vcore range and a conversion at the other end were never checked under mismatch.
+     - main function
+     - A staircase under mismatch takes its zero at one end of the range and ramps at
+       50 mV/us to the other end, judged as the main staircase.
+     - Row main_mismatch, 3 seeds at every corner: S2_RESULT.
+   * - S3
+     - Nothing ties ctrl's zero and valid to the ADC sample they describe.
+     - calibration
+     - ctrl is not built. Its rule is in the README: clk rises with phi1, zero changes only
+       outside phi1, and valid and a calibration flag are given per ADC sample, delayed to
+       match it. Both transitions are to be checked in the logic bench.
+     - not yet
