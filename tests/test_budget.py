@@ -36,38 +36,55 @@ def test_cap_ratio_sigma():
     assert sigma == pytest.approx(0.06124e-2, rel=1e-3)
 
 
+def test_table_gm():
+    # tt, |vds| 0.3: pair gm/id 16.88 at 1.034 ua/um, sinks 12.76 at 1.905, sources 14.26 at 1.0
+    assert budget.GM["pair"] == pytest.approx(16.88 * 120e-6, rel=1e-3)
+    assert budget.GM["sink"] == pytest.approx(12.76 * 220e-6, rel=1e-3)
+    assert budget.GM["source"] == pytest.approx(14.26 * 100e-6, rel=1e-3)
+    assert DESIGN["gm_pair"] * DESIGN["ron_reset"] == pytest.approx(0.066, rel=1e-9)
+
+
 def test_offset_by_hand():
-    # pair 3.1/sqrt(30), sinks 5.5/sqrt(150) x 12 x 215 / (16 x 115), sources 3.1/sqrt(50) x 12 x 100 / (16 x 115)
+    # pair 3.1/sqrt(30.16), sinks 5.5/sqrt(173.25) x 12.76 x 220 / (16.88 x 120),
+    # sources 3.1/sqrt(50) x 14.26 x 100 / (16.88 x 120), referral 1.53 + 0.066 / 4
     rows, total = budget.offset_rows(DESIGN)
     values = dict(rows)
-    assert values["input pair, 1 sigma"] == pytest.approx(0.5660e-3, rel=1e-3)
-    assert values["folding sinks by gm ratio, 1 sigma"] == pytest.approx(0.6297e-3, rel=1e-3)
-    assert values["sources by gm ratio, 1 sigma"] == pytest.approx(0.2859e-3, rel=1e-3)
-    assert budget.referral_factor(1.0e-12, 0.25e-12, 0.2e-12, 0.3) == pytest.approx(1.525, rel=1e-6)
-    assert total == pytest.approx(4.59e-3, rel=2e-3)
+    assert values["input pair, 1 sigma"] == pytest.approx(0.5645e-3, rel=1e-3)
+    assert values["folding sinks by gm ratio, 1 sigma"] == pytest.approx(0.5791e-3, rel=1e-3)
+    assert values["sources by gm ratio, 1 sigma"] == pytest.approx(0.3086e-3, rel=1e-3)
+    assert budget.referral_factor(1.0e-12, 0.25e-12, 0.28e-12, 0.066) == pytest.approx(1.5465, rel=1e-6)
+    assert total == pytest.approx(4.516e-3, rel=2e-3)
 
 
 def test_settling_by_hand():
-    # f_cl = 0.1724 x 220 MHz = 37.93 MHz, 6.908 / (2 pi f_cl) = 28.98 ns
+    # f_cl 38.0 MHz, 6.908 / (2 pi f_cl) = 28.93 ns
     rows, total = budget.settling_rows(DESIGN)
-    assert budget.linear_settling(37.93e6) == pytest.approx(28.98e-9, rel=1e-3)
-    assert total == pytest.approx(33.98e-9, rel=1e-3)
+    assert budget.linear_settling(38.0e6) == pytest.approx(28.93e-9, rel=1e-3)
+    assert total == pytest.approx(33.93e-9, rel=1e-3)
 
 
 def test_totals_against_limits():
     _, gain = budget.gain_rows(DESIGN)
     _, noise = budget.noise_rows(DESIGN)
-    assert gain == pytest.approx(0.430e-2, rel=2e-3)
-    assert noise == pytest.approx(163.2e-6, rel=1e-3)
+    # 1 / (14093 x 0.1634) = 0.0434 %, sqrt(126.4^2 + 90^2 + 30^2 + 50^2) = 165.8 uV
+    assert gain == pytest.approx(0.3771e-2, rel=2e-3)
+    assert noise == pytest.approx(165.8e-6, rel=1e-3)
     assert gain < budget.LIMITS["gain_error"]
     assert noise < budget.LIMITS["noise"]
 
 
+def test_overrun_is_printed():
+    text = budget.report(dict(DESIGN, a0=1000.0))
+    assert "Over: finite gain, 1 / (A0 beta) is 0.612 % against its allocation of 0.1 %." in text
+    assert "Over: the total is 0.9457 % against the specification's limit of 0.5 %." in text
+    assert "Over: the total" not in budget.report()
+
+
 def test_factor_of_two_is_caught():
     doubled = dict(DESIGN, cs=2 * DESIGN["cs"])
-    assert budget.ktc_noise(doubled["cs"], doubled["cf"], doubled["cin"], 105) < 0.8 * 123.05e-6
-    assert budget.feedback_factor(doubled["cs"], doubled["cf"], doubled["cin"]) < 0.6 * 0.25 / 1.45
-    assert budget.linear_settling(2 * 37.93e6) == pytest.approx(28.98e-9 / 2, rel=1e-3)
+    assert budget.ktc_noise(doubled["cs"], doubled["cf"], doubled["cin"], 105) < 0.8 * 126.4e-6
+    assert budget.feedback_factor(doubled["cs"], doubled["cf"], doubled["cin"]) < 0.61 * 0.25 / 1.53
+    assert budget.linear_settling(2 * 38.0e6) == pytest.approx(28.93e-9 / 2, rel=1e-3)
 
 
 def test_command_prints_markdown():

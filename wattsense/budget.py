@@ -1,30 +1,56 @@
 import math
 import sys
 
+from wattsense import gmid
+
 BOLTZMANN = 1.380649e-23
 SETTLE_TO = 1e-3
 
-# first-cut design numbers in SI units, areas in um2 per side
-# a0, ugf and the noise inputs are targets until the benches measure them
+# one side of the ota: type, w um, l um, id ua
+OTA_SIDE = dict(
+    pair=("pmos", 4 * 29.0, 0.26, 120.0),  # xm1a-d
+    sink=("nmos", 84.0 + 31.5, 1.5, 220.0),  # xm3p with its ctl part xm4p
+    source=("pmos", 100.0, 0.5, 100.0),  # xm7p
+)
+
+
+def table_gm(device_type, w, l, id_ua, corner="tt"):
+    """gm in S of a device of total width w carrying id_ua, from the gm/ID table."""
+    point = gmid.lookup(device_type, l, corner, id_w=id_ua / w)
+    return float(point.gm_id) * id_ua * 1e-6
+
+
+GM = {name: table_gm(*device) for name, device in OTA_SIDE.items()}
+AREA = {name: w * l for name, (_, w, l, _) in OTA_SIDE.items()}
+
+# design numbers in SI units, areas in um2 per side
 DESIGN = dict(
+    # capacitors
     cs=1.0e-12,
     cf=0.25e-12,
-    cin=0.2e-12,
+    cin=0.28e-12,  # pair cgg 257 ff from the tt table and 20 ff of routing, as in the noise deck
     load=0.5e-12,
     cap_unit=0.25e-12,
     cap_density=1.5e-15,
     cap_match=1.0e-2,
-    gm_pair=16 * 115e-6,
-    gm_sink=12 * 215e-6,
-    gm_source=12 * 100e-6,
-    area_pair=30.0,
-    area_sink=150.0,
-    area_source=50.0,
+
+    # ota devices at tt
+    gm_pair=GM["pair"],
+    gm_sink=GM["sink"],
+    gm_source=GM["source"],
+    area_pair=AREA["pair"],
+    area_sink=AREA["sink"],
+    area_source=AREA["source"],
     avt_nmos=5.5e-3,
     avt_pmos=3.1e-3,
-    a0=6000.0,
-    ugf=220e6,
-    ron_reset=163.0,
+
+    # bench figures on the schematic
+    a0=10 ** (82.98 / 20),  # ota_ac at ss_hot, the worst corner
+    f_cl=38.0e6,  # pm_diff at ss_hot, where the loop gain crosses unity
+    f_cl_tt=46.2e6,  # pm_diff at tt
+    ron_reset=0.066 / GM["pair"],  # offset at tt prints gm_ron 0.066
+
+    # plan targets
     temp_noise=105.0,
     noise_ota=90e-6,
     noise_clamp=30e-6,
@@ -98,10 +124,6 @@ def ugf_estimate(gm, capacitance):
     return gm / (2 * math.pi * capacitance)
 
 
-def closed_loop_bandwidth(beta, ugf):
-    return beta * ugf
-
-
 def linear_settling(f_cl, accuracy=SETTLE_TO):
     return math.log(1 / accuracy) / (2 * math.pi * f_cl)
 
@@ -128,7 +150,7 @@ def noise_rows(design):
     rows = [
         (f"summing-node kT/C at {design['temp_noise']:g} C", ktc),
         ("OTA thermal, amplify phase", design["noise_ota"]),
-        (f"output clamp, gm Ron = {gm_ron:.2f}", design["noise_clamp"]),
+        (f"output clamp, gm Ron = {gm_ron:.3f}", design["noise_clamp"]),
         ("input short and ADC switches", design["noise_switches"]),
     ]
     return rows, rss(row[1] for row in rows)
@@ -155,8 +177,7 @@ def offset_rows(design):
 
 
 def settling_rows(design):
-    beta = feedback_factor(design["cs"], design["cf"], design["cin"])
-    f_cl = closed_loop_bandwidth(beta, design["ugf"])
+    f_cl = design["f_cl"]
     rows = [
         ("clock path", design["t_clock"]),
         ("slewing", design["t_slew"]),
@@ -172,20 +193,31 @@ def markdown(title, head, rows):
     return "\n".join(lines) + "\n"
 
 
+def overruns(checks, scale, unit):
+    """A plain line for each (name, value, bound, against) whose value exceeds its bound."""
+    return [f"Over: {name} is {value * scale:.4g} {unit} against {against} of {bound * scale:.4g} {unit}.\n"
+            for name, value, bound, against in checks if value > bound]
+
+
 def report(design=DESIGN):
     beta = feedback_factor(design["cs"], design["cf"], design["cin"])
     load = amplify_load(design["cs"], design["cf"], design["cin"], design["load"])
     first_order = ugf_estimate(design["gm_pair"], load)
-    parts = [f"Feedback factor beta = {beta:.4f}, A0 = {design['a0']:.0f}, unity-gain frequency "
-             f"{design['ugf'] / 1e6:.0f} MHz at ss_hot. For comparison, gm / (2 pi C) of the input pair "
-             f"into the {load * 1e12:.3f} pF amplify-phase load is {first_order / 1e6:.0f} MHz "
-             f"without wiring.\n"]
+    parts = [f"Feedback factor beta = {beta:.4f}, A0 = {design['a0']:.0f} ({20 * math.log10(design['a0']):.2f} dB) "
+             f"at ss_hot. The differential loop crosses unity at {design['f_cl'] / 1e6:.1f} MHz at ss_hot and "
+             f"{design['f_cl_tt'] / 1e6:.1f} MHz at tt, so the OTA unity-gain frequency f_cl / beta is "
+             f"{design['f_cl'] / beta / 1e6:.0f} and {design['f_cl_tt'] / beta / 1e6:.0f} MHz. For comparison, "
+             f"gm / (2 pi C) of the input pair at tt into the {load * 1e12:.3f} pF amplify-phase load is "
+             f"{first_order / 1e6:.0f} MHz without wiring.\n"]
 
     rows, total = gain_rows(design)
     table = [(name, f"{value * 100:.3f}", f"{allocated * 100:.2f}") for name, value, allocated in rows]
     table.append(("total", f"{total * 100:.3f}", f"{sum(row[2] for row in rows) * 100:.2f}"))
     table.append(("the specification's limit", f"{LIMITS['gain_error'] * 100:.2f}", ""))
     parts.append(markdown("Gain error", ["contribution", "value (%)", "allocation (%)"], table))
+    checks = [(name, value, allocated, "its allocation") for name, value, allocated in rows]
+    checks.append(("the total", total, LIMITS["gain_error"], "the specification's limit"))
+    parts += overruns(checks, 100, "%")
     area = design["cap_unit"] / design["cap_density"]
     unit = cap_unit_sigma(design["cap_unit"], design["cap_density"], design["cap_match"])
     units_s, units_f = design["cs"] / design["cap_unit"], design["cf"] / design["cap_unit"]
@@ -200,18 +232,21 @@ def report(design=DESIGN):
     table += [("total, root sum square", f"{total * 1e6:.1f}"),
               ("the specification's limit", f"{LIMITS['noise'] * 1e6:.0f}")]
     parts.append(markdown("Noise, differential, input-referred", ["contribution", "rms (uV)"], table))
+    parts += overruns([("the total", total, LIMITS["noise"], "the specification's limit")], 1e6, "uV")
 
     rows, total = offset_rows(design)
     table = [(name, f"{value * 1e3:.3f}") for name, value in rows]
     table += [("total, 3 sigma", f"{total * 1e3:.2f}"),
               ("the specification's limit", f"{LIMITS['offset'] * 1e3:.0f}")]
     parts.append(markdown("Offset at tt, input-referred", ["contribution", "value (mV)"], table))
+    parts += overruns([("the total", total, LIMITS["offset"], "the specification's limit")], 1e3, "mV")
 
     rows, total = settling_rows(design)
     table = [(name, f"{value * 1e9:.2f}") for name, value in rows]
     table += [("total", f"{total * 1e9:.2f}"),
               ("the specification's limit", f"{LIMITS['settling'] * 1e9:.0f}")]
     parts.append(markdown("Settling to 0.1 % at ss_hot", ["step", "time (ns)"], table))
+    parts += overruns([("the total", total, LIMITS["settling"], "the specification's limit")], 1e9, "ns")
     return "\n".join(parts)
 
 
