@@ -25,10 +25,12 @@ let first_ocm_mv = first_ocm * 1000
 echo "vos_mv = $&vos_mv"
 echo "first_ocm_mv = $&first_ocm_mv"
 
-* output clamp in phi1: one side's pair gm times the reset gate resistance
+* output clamp in phi1: one side's pair gm times the reset gates' differential resistance
 let gm_side = @n.xdut.xota.xm1a.nsg13_lv_pmos[gm] + @n.xdut.xota.xm1b.nsg13_lv_pmos[gm]
 + + @n.xdut.xota.xm1c.nsg13_lv_pmos[gm] + @n.xdut.xota.xm1d.nsg13_lv_pmos[gm]
+* the bridge between the outputs counts twice in the differential half circuit
 let g_reset = @n.xdut.xsmp.xrpn.nsg13_lv_nmos[gds] + @n.xdut.xsmp.xrpp.nsg13_lv_pmos[gds]
++ + 2 * @n.xdut.xsmp.xrb.nsg13_lv_nmos[gds]
 let gm_ron = gm_side / g_reset
 echo "gm_ron = $&gm_ron"
 .endc

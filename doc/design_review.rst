@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan of wattsense was reviewed before design work by reviewers who had no part in it and
-who worked concrete cases through it by hand. A second reading of the plan and the
-specification added three cases (S1 to S3). Each finding below carries the test or run that
+The plan of wattsense was reviewed before design work, with concrete cases worked through it
+on paper. A second reading of the plan and the specification added three cases (S1 to S3). Each finding below carries the test or run that
 covers it. Figures are from the schematic (every block is still a schematic) and name their
 run as the configuration's bench and corner, for example ``signoff sim signoff/wattsense.toml
 gain --corner tt``. Rows whose result reads "not yet" wait for a part that is not built, and
@@ -27,9 +26,9 @@ stand on the pending list (``signoff/pending``).
        the plan, see the note on track gate charge). The sample is read 1.5 ns after the fall
        of phi2.
      - The gain bench prints adc_slope_diff_pct, the held sample's slope against the output
-       tracked 0.2 ns before phi2 falls. Over the 30 seeds it reads 0.002 to 0.010 % at
-       ss_hot, -0.048 to 0.002 % at ss_cold and -0.008 % and above at ff_cold. The first
-       design read 1.04 % at tt.
+       tracked 0.2 ns before phi2 falls. Over the 30 seeds it reads -0.020 to -0.009 % at
+       tt, 0.003 to 0.013 % at ss_hot, -0.084 to -0.069 % at ff_cold and 0.012 to 0.037 % at
+       ss_cold. The first design read 1.04 % at tt.
    * - R2
      - Sinks and sources at gm/ID 8 leave no headroom at ss_cold and ss_hot, and the DC gain
        falls to 70 to 72 dB.
@@ -38,7 +37,7 @@ stand on the pending list (``signoff/pending``).
        folding node at 0.19 to 0.20 V from a resistor replica.
      - ota_ac prints the gain at the balanced point and at both ends of the swing and
        headroom_mv, the least Vds - Vdsat (PSP vdss) of every output-branch and booster
-       device. ss_cold: 92.3 dB, 37.1 mV (boost_p cascode). ss_hot: 83.0 dB and -2.8 mV,
+       device. ss_cold: 92.3 dB, 37.1 mV (boost_p cascode). ss_hot: 82.9 dB and -2.8 mV,
        because the folding sinks and their ctl part sit 3 mV inside triode, short of the
        30 mV asked. The ss_hot margin is an open item.
    * - R3
@@ -47,14 +46,24 @@ stand on the pending list (``signoff/pending``).
      - offset
      - Input pair of 8 instances of 7.5 um2 (4 per side, common-centroid order), sinks of
        126 um2 plus a 47 um2 ctl part, sources of 50 um2.
-     - offset at tt, 30 seeds: mean + 3 sigma 3.64 mV, mean - 3 sigma -3.51 mV. With the
-       pair drawn as one instance per side: R3_SINGLE.
+     - offset, 30 seeds, mean - 3 sigma and mean + 3 sigma: -5.25 and +4.77 mV at tt,
+       -5.21 and +4.73 at ss_hot, -5.40 and +4.91 at ff_cold, -5.23 and +4.71 at ss_cold.
+       With the pair drawn as one instance per side (a copy of the project, offset at tt):
+       -4.74 and +4.67 mV. The kit draws mismatch per instance in netlist order, so a
+       change of instances redraws every later device, and two draws of 30 seeds of the
+       same circuit differed by 40 % in sigma (see the note on the output reset). 30 seeds
+       cannot separate the two layouts of the pair; the four-instance pair stays for its
+       common-centroid order.
    * - R4
      - The OTA drives its offset and noise current into the output reset gate while it is
        clamped. At gm Ron of 1 the noise total reaches 173 uV.
      - noise, offset
-     - Reset gate of a 200 um NMOS and a 40 um PMOS per side.
-     - The offset bench prints gm_ron: R4_GMRON. The phi1 noise deck has the biased and
+     - Reset gate of a 200 um NMOS and a 40 um PMOS per side, and a 150 um NMOS bridge
+       between the outputs, which counts twice in the differential half circuit. The bridge
+       was added when ss_cold read gm Ron up to 0.70 (see the note on the output reset).
+     - The offset bench prints gm_ron, held at 0.3 or less for every seed at every corner by
+       the row reset_gm_ron: 0.024 to 0.032 at tt, 0.046 to 0.064 at ss_hot, 0.012 to 0.016
+       at ff_cold and 0.119 to 0.251 at ss_cold. The phi1 noise deck has the biased and
        clamped OTA.
    * - R5
      - A feedback element from output to input in an AC bench forces the input common mode,
@@ -64,27 +73,29 @@ stand on the pending list (``signoff/pending``).
        clocked reference in the same deck reaches at the end of phi2, and ctl to its
        charge-balance value through 10 Mohm. Each compares its operating point with that
        reference and prints no figure beyond 20 mV.
-     - Every AC and noise bench at every corner. The largest difference was 11.1 mV. Before
+     - Every AC and noise bench at every corner. The largest difference was 11.6 mV, at
+       ss_hot. Before
        the tie was moved off vcmi, the summing nodes sat 36 mV below the transient at tt.
    * - R6
      - Powered down, vbn is 0, so the CMFB wakes railed and needs about 27 cycles.
      - startup
      - cmfb has preset, which ties ctl to vbn in phi1, and Cr = Cc = 50 fF.
-     - startup: 6 cycles at tt, 7 at ss_hot, 4 at ff_cold and 8 at ss_cold. Every transient
-       bench prints first_ocm_mv. Under mismatch the gain bench's first sample sat
-       -76 to +95 mV from vcm, which stays open (output_cm_mismatch).
+     - startup: 5 cycles at tt, 7 at ss_hot, 4 at ff_cold and 8 at ss_cold. Every transient
+       bench prints first_ocm_mv. Under mismatch the gain bench's first sample sat -79 to
+       +71 mV from vcm over the four corners, which stays open (output_cm_mismatch).
    * - R7
      - A full-scale step asks 49 to 56 uA of a 60 uA cascode branch, which nearly turns off.
      - settling
      - 100 uA cascode branches.
      - settling and settling_82 print the least cascode current through the step. At 75 mV:
-       49.9 uA at tt and 45.6 uA at ff_cold. At 82 mV: 46.2 uA at tt and 41.6 uA at
-       ff_cold. Both are held at 30 uA or more by rows of the configuration.
+       42.8 uA at tt and 38.4 uA at ff_cold. At 82 mV: 39.0 uA at tt and 34.4 uA at
+       ff_cold. Both are held at 30 uA or more at every corner by rows of the
+       configuration (cascode_current, cascode_current_82).
    * - N1
      - The plate short adds about 36 uV of noise and wcs capacitors slow settling at ss_hot.
      - margin
      - Both are carried in the budget.
-     - noise and settling at ss_hot: 194.7 uV (above 170 uV, open) and 37.7 ns.
+     - noise and settling at ss_hot: 179.7 uV (above 170 uV, open) and 37.7 ns.
    * - N2
      - In the non-overlap windows the OTA sees a feedback factor near 0.5 with 36 to 46
        degrees of margin.
@@ -111,7 +122,8 @@ stand on the pending list (``signoff/pending``).
      - main function
      - A staircase under mismatch takes its zero at one end of the range and ramps at
        50 mV/us to the other end, judged as the main staircase.
-     - Row main_mismatch, 3 seeds at every corner: S2_RESULT.
+     - Row main_mismatch, 3 seeds at every corner, worst cycle error 0.117 % FS at tt,
+       0.099 at ss_hot, 0.158 at ff_cold and 0.103 at ss_cold, against 0.6 % FS.
    * - S3
      - Nothing ties ctrl's zero and valid to the ADC sample they describe.
      - calibration

@@ -47,7 +47,7 @@ xsp sump p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1
 xsn sumn p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1
 
 * output plate reset
-* nmos sets ron 150 ohm at ss_cold, vgs 0.54 v, gm ron 0.27
+* nmos, 194 ohm at ss_cold with vgs 0.54 v, twice that when mismatch lifts the output cm 20 mv
 xrpn voutp p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20
 * pmos adds a third of the conductance at ss_hot
 xrpp voutp p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4
@@ -55,6 +55,9 @@ xrpp voutp p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4
 xrnn voutn p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20
 * same as xrpp
 xrnp voutn p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4
+* output bridge, 3.9 ms at ss_cold, counts twice in the differential half circuit:
+* gm ron 0.17 at ss_cold (0.25 worst seed) for half the load of a wider clamp
+xrb voutp p1d voutn vssa sg13_lv_nmos w=150u l=0.13u ng=15
 
 * bottom plate estimates
 * 4 units of 166 um2 at 0.02 ff/um2 plus 2 ff of fringe each

@@ -179,6 +179,8 @@ DEVICES = [
          reason="output reset, sets gm ron"),
     dict(block="sampler", name="xrnp", type="pmos", l=0.13, w=40.0, ng=4,
          reason="output reset pmos, a third of the conductance at ss_hot"),
+    dict(block="sampler", name="xrb", type="nmos", l=0.13, w=150.0, ng=15,
+         reason="output bridge, counts twice differentially, gm ron under 0.3 at ss_cold"),
 
     # cmfb
     dict(block="cmfb", name="xs1pn", type="nmos", l=0.13, w=1.0, ng=1, reason="phi1 refresh to vcm, tiny charge"),

@@ -41,32 +41,32 @@ def test_table_gm():
     assert budget.GM["pair"] == pytest.approx(16.88 * 120e-6, rel=1e-3)
     assert budget.GM["sink"] == pytest.approx(12.76 * 220e-6, rel=1e-3)
     assert budget.GM["source"] == pytest.approx(14.26 * 100e-6, rel=1e-3)
-    assert DESIGN["gm_pair"] * DESIGN["ron_reset"] == pytest.approx(0.066, rel=1e-9)
+    assert DESIGN["gm_pair"] * DESIGN["ron_reset"] == pytest.approx(0.028, rel=1e-9)
 
 
 def test_offset_by_hand():
     # pair 3.1/sqrt(30.16), sinks 5.5/sqrt(173.25) x 12.76 x 220 / (16.88 x 120),
-    # sources 3.1/sqrt(50) x 14.26 x 100 / (16.88 x 120), referral 1.53 + 0.066 / 4
+    # sources 3.1/sqrt(50) x 14.26 x 100 / (16.88 x 120), referral 1.53 + 0.028 / 4, plus 0.5 of injection
     rows, total = budget.offset_rows(DESIGN)
     values = dict(rows)
     assert values["input pair, 1 sigma"] == pytest.approx(0.5645e-3, rel=1e-3)
     assert values["folding sinks by gm ratio, 1 sigma"] == pytest.approx(0.5791e-3, rel=1e-3)
     assert values["sources by gm ratio, 1 sigma"] == pytest.approx(0.3086e-3, rel=1e-3)
     assert budget.referral_factor(1.0e-12, 0.25e-12, 0.28e-12, 0.066) == pytest.approx(1.5465, rel=1e-6)
-    assert total == pytest.approx(4.516e-3, rel=2e-3)
+    assert total == pytest.approx(4.491e-3, rel=2e-3)
 
 
 def test_settling_by_hand():
-    # f_cl 38.0 MHz, 6.908 / (2 pi f_cl) = 28.93 ns
+    # f_cl 32.2 MHz, 6.908 / (2 pi f_cl) = 34.14 ns, plus 1 + 1 + 3 ns
     rows, total = budget.settling_rows(DESIGN)
-    assert budget.linear_settling(38.0e6) == pytest.approx(28.93e-9, rel=1e-3)
-    assert total == pytest.approx(33.93e-9, rel=1e-3)
+    assert budget.linear_settling(32.2e6) == pytest.approx(34.14e-9, rel=1e-3)
+    assert total == pytest.approx(39.14e-9, rel=1e-3)
 
 
 def test_totals_against_limits():
     _, gain = budget.gain_rows(DESIGN)
     _, noise = budget.noise_rows(DESIGN)
-    # 1 / (14093 x 0.1634) = 0.0434 %, sqrt(126.4^2 + 90^2 + 30^2 + 50^2) = 165.8 uV
+    # 1 / (13916 x 0.1634) = 0.0440 %, sqrt(126.4^2 + 90^2 + 30^2 + 50^2) = 165.8 uV
     assert gain == pytest.approx(0.3771e-2, rel=2e-3)
     assert noise == pytest.approx(165.8e-6, rel=1e-3)
     assert gain < budget.LIMITS["gain_error"]

@@ -45,10 +45,10 @@ DESIGN = dict(
     avt_pmos=3.1e-3,
 
     # bench figures on the schematic
-    a0=10 ** (82.98 / 20),  # ota_ac at ss_hot, the worst corner
-    f_cl=38.0e6,  # pm_diff at ss_hot, where the loop gain crosses unity
-    f_cl_tt=46.2e6,  # pm_diff at tt
-    ron_reset=0.066 / GM["pair"],  # offset at tt prints gm_ron 0.066
+    a0=10 ** (82.87 / 20),  # ota_ac at ss_hot, the worst corner
+    f_cl=32.2e6,  # pm_diff at ss_hot prints ugf_mhz, where the loop gain crosses unity
+    f_cl_tt=39.6e6,  # pm_diff at tt
+    ron_reset=0.028 / GM["pair"],  # offset at tt without mismatch prints gm_ron 0.028
 
     # plan targets
     temp_noise=105.0,

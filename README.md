@@ -1,0 +1,127 @@
+# wattsense
+
+wattsense is a switched-capacitor current-sense front end for per-core power telemetry in IHP
+SG13G2. Every 100 ns it samples the drop across an on-die shunt in a DVFS core rail (75 mV full
+scale, riding on a common mode of 0.7 to 1.0 V) and hands the chip's telemetry ADC a gain-of-4
+differential sample settled to 0.1 %. It runs from a 1.08 to 1.32 V analog supply over 0 to
+105 C and uses sg13_lv devices, cap_cmim capacitors and the kit's resistors only.
+
+The amplifier is a fully differential folded-cascode OTA with a PMOS input pair. Both cascodes
+are gain-boosted by folded-cascode auxiliary amplifiers with their own common-mode loops, a
+switched-capacitor CMFB drives a split part of the folding sinks, and bottom-plate sampling at
+both ends removes the rail's common mode and the switches' signal-dependent charge.
+
+## Block diagram
+
+```
+             sampler                               ota + boost_n + boost_p          adc_load
+vinp -Rs-[TG p1d]-+ plp -Cs (4 units)-+ sump ---- in-          out+ -+- voutp -[TG]-+ 0.5 pF -+ botp
+                  |[short p2]         |[p1e] vcmi   folded cascode   |               |        |[ck]
+vinn -Rs-[TG p1d]-+ pln -Cs (4 units)-+ sumn ---- in+          out- -+- voutn -[TG]-+ 0.5 pF -+ botn
+                   Cf (1 unit) from each summing node to its output     track gates open at rst,
+                   output reset to vcm and bridge in phi1 [p1d]        bottom plates open on ck
+  cmfb: Cc from each output to ctl, Cr refreshed to vcm and vbn in phi1; preset ties ctl to vbn
+  bias: ibias (10 uA) to vbp vbpc vbn vbnc vcmi, with start-up and power-down (pd)
+  clkgen: phi1 and phi2 to p1e (early), p1d (late fall), p2 and their complements
+```
+
+In phi1 the input plates track the shunt taps, the summing nodes are held at vcmi and the
+outputs at vcm. The summing-node switches open about 1 ns before the input switches. In phi2
+the plates are shorted, so 4 vin appears between the outputs. The ADC's bottom plates open on
+the fall of phi2 and the sample is the voltage held 1.5 ns later. The track gates open at the
+start of phi1, and both plates are then reset to vcm.
+
+## Results
+
+Figures from the schematic of every block (no block is drawn yet), from the CI run of
+2026-12-25 (`signoff run signoff/wattsense.toml`, called by `make test`), which gave the same
+figures as the single-bench runs `signoff sim signoff/wattsense.toml BENCH --corner CORNER` of
+the same circuit. Corners: tt, ss_hot, ff_cold and ss_cold of the specification. Mismatch rows
+use the kit's fixed seeds. A row that is not met, or not built, stands in `signoff/pending`.
+
+| Row | Limit | Typical (tt) | Worst over corners | Status | From |
+|---|---|---|---|---|---|
+| main_tt, staircase worst cycle error | at most 0.6 % FS | 0.040 % FS | (tt only) | met | schematic |
+| main_corners, staircase worst cycle error | at most 0.6 % FS | 0.040 % FS | 0.094 % FS (ff_cold) | met | schematic |
+| settling to 0.1 % | at most 40 ns | 28.8 ns | 37.7 ns (ss_hot) | met | schematic |
+| settling_stretch (gates nothing) | at most 20 ns | 28.8 ns | 37.7 ns (ss_hot) | missed, stretch | schematic |
+| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.254 to +0.221 % | -0.372 % (ff_cold) | met | schematic |
+| dc_gain | at least 75 dB | 91.4 dB | 82.9 dB (ss_hot) | met | schematic |
+| pm_diff | at least 55 deg | 90.1 deg | 88.8 deg (ff_cold) | met | schematic |
+| pm_cm | at least 55 deg | 98.0 deg | 95.7 deg (ss_cold) | met | schematic |
+| pm_boost_n | at least 55 deg | 68.6 deg | 65.1 deg (ff_cold) | met | schematic |
+| pm_boost_p | at least 55 deg | 63.8 deg | 63.6 deg (ss_cold) | met | schematic |
+| noise, input-referred | at most 170 uV | 159.3 uV | 179.7 uV (ss_hot) | missed, pending | schematic |
+| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -5.25 to +4.77 mV | -5.40 mV (ff_cold) | met | schematic |
+| power | at most 1.5 mW | 0.746 mW | (tt only) | met | schematic |
+| startup from 20 powered-down cycles | at most 20 cycles | 5 | 8 (ss_cold) | met | schematic |
+| model_agreement | -0.1 to 0.1 pp | not built | | pending | model |
+| logic_errors, logic_checks, logic_reset | 0 errors, at least 100 checks, 0 unknowns | not built | | pending | logic bench |
+| flow_setup, flow_hold, flow_violations | slack at least 0 ns, 0 violations | not built | | pending | flow |
+| rule_lu_b, rule_wide_space, rule_wide_checked | at most 20 um, 0 pairs, at least 1 pair | not drawn | | pending | layout |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Typical (tt) | Worst over corners | Status | From |
+|---|---|---|---|---|---|
+| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.117 % FS | 0.158 % FS (ff_cold) | met | schematic |
+| cascode_current, least rising cascode current in a 75 mV step | at least 30 uA | 42.8 uA | 38.4 uA (ff_cold) | met | schematic |
+| cascode_current_82, the same in an 82 mV step | at least 30 uA | 39.0 uA | 34.4 uA (ff_cold) | met | schematic |
+| reset_gm_ron, output clamp in phi1, every seed of 30 | at most 0.3 | 0.032 | 0.251 (ss_cold) | met | schematic |
+
+![The staircase at tt: the ADC sample against four times the input, and each cycle's error](doc/staircase_tt.png)
+
+The plot is written by `make main` (`python3 -m wattsense.plot staircase`) from the staircase run
+at tt and committed as `doc/staircase_tt.png`.
+
+Open, and on `signoff/pending` with their figures: the noise row at ss_hot, where the phi1
+charge term and the amplify-phase term of the folded cascode together exceed the budget; the
+folding sinks' 30 mV saturation margin at ss_hot (they sit 2.8 mV inside triode there, and the
+DC gain still reads 82.9 dB); and the output common mode of the first sample under mismatch.
+Not built yet: the control logic `ctrl` with its flow, the real-number model, the drawn OTA core
+with its layout-rule measurement, and the four planted faults.
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `netlist/`. The leaf blocks are the cells of
+the signoff configuration, and the top level `wattsense` is included by the testbenches.
+
+| Block | Ports | Contents |
+|---|---|---|
+| wattsense | vdda vssa vinp vinn vcm ibias pd preset phi1 phi2 voutp voutn | top level, wiring and wire loads |
+| sampler | vinp vinn plp pln sump sumn voutp voutn vcm vcmi p1e p1eb p1d p1db p2 p2b vdda vssa | input gates, plate short, Cs as 4 cap_cmim units of 0.25 pF a side, Cf as 1 unit, summing-node switches, output reset gates and the bridge between the outputs |
+| ota | inp inn outp outn ctl vbp vbpc vbn vbnc xp xn yp yn gnp gnn gpp gpn vdda vssa | PMOS input pair of 4 instances a side in common-centroid order, folding sinks split into a fixed part (vbn) and a CMFB part (ctl), cascodes driven by the boosters |
+| boost_n | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | PMOS-input folded-cascode booster for the NMOS cascodes, common-mode loop against vbnc |
+| boost_p | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | NMOS-input folded-cascode booster for the PMOS cascodes, common-mode loop against vbpc |
+| cmfb | outp outn vcm vbn ctl preset p1 p1b p2 p2b vdda vssa | switched-capacitor CMFB, Cc = Cr = 50 fF |
+| bias | ibias pd vbp vbpc vbn vbnc vcmi vdda vssa | wide-swing cascode bias, start-up, power-down clamps, vcmi replica |
+| clkgen | phi1 phi2 p1e p1eb p1d p1db p2 p2b vdda vssa | buffers, p1d delay, p2 gated by p1d |
+| adc_load | inp inn vcm ck rst vdda vssa | the ADC's sampling capacitors (2 units a side), bottom-plate switches on ck, track gates and reset on rst |
+
+The sampler's plate nodes (plp, pln) and the cascode nodes of the OTA are ports so that the
+amplify-phase testbenches can tie and probe them. The control logic `ctrl` is not built yet.
+When it is, it will run on phi1 as its clock, change `zero` only on the fall of phi1, and give
+`valid` and a calibration flag for each ADC sample, delayed to match it, so that a sample and
+its flags always describe the same input.
+
+## Running
+
+The project needs `signoff`, the machine's sign-off command, and ngspice 45 with the IHP
+SG13G2 PDK under `PDK_ROOT`, plus Python 3 with NumPy and Matplotlib (installed by the commands
+below). `signoff` judges every row of the specification. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, so a run currently ends in
+SIGNOFF OPEN.
+
+| Command | What it does |
+|---|---|
+| `make main` | the 100-cycle staircase at typical, printing each cycle's input, sample and error, and writing `build/staircase_tt.png` |
+| `make test` | rebuilds the gm/ID tables, runs the Python tests, runs `signoff run` on each configuration in `signoff/` and prints the pending list |
+
+CI runs `.ci/run`, which installs what it uses and calls `make test`. CI_TIME
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, with the test or run that covers each case
+- `doc/notes/`: one note for each design failure met so far, with its cause and fix
+- `sizing/`: the gm/ID table deck and its tables, and the device list that `python3 -m wattsense.sizing` sizes
+- `python3 -m wattsense.budget`: the error, noise, offset and settling budget from the design's numbers
