@@ -52,7 +52,7 @@ use the kit's fixed seeds. A row that is not met, or not built, stands in `signo
 | pm_boost_n | at least 55 deg | 68.6 deg | 65.1 deg (ff_cold) | met | schematic |
 | pm_boost_p | at least 55 deg | 63.8 deg | 63.6 deg (ss_cold) | met | schematic |
 | noise, input-referred | at most 170 uV | 159.3 uV | 179.7 uV (ss_hot) | missed, pending | schematic |
-| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -5.25 to +4.77 mV | -5.40 mV (ff_cold) | met | schematic |
+| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -5.25 to +4.77 mV | judged at tt; -5.40 mV at ff_cold in its single-bench run | met | schematic |
 | power | at most 1.5 mW | 0.746 mW | (tt only) | met | schematic |
 | startup from 20 powered-down cycles | at most 20 cycles | 5 | 8 (ss_cold) | met | schematic |
 | model_agreement | -0.1 to 0.1 pp | not built | | pending | model |

@@ -25,7 +25,9 @@ adds as much differential conductance as 300 um more of clamp on each side for h
 each output and a quarter of the gate load on p1d. The offset bench counts it twice in gm_ron.
 With it, ss_cold read 0.12 to 0.25 over the 30 seeds and 0.17 without mismatch, and the row
 `reset_gm_ron` of the project's configuration now holds gm_ron at 0.3 or less for every seed at
-every corner. Settling at ss_hot moved from 35.7 to 37.7 ns.
+every corner. The bridge's junction and overlap capacitance on each output moved the unity-gain
+frequency of the differential loop at ss_hot from 38.0 to 32.2 MHz (pm_diff) and settling there
+from 35.7 to 37.7 ns.
 
 Widening the clamp NMOS to about 500 um per side would have met the bound too, but it adds
 about twice the bridge's capacitance to each output, where settling at ss_hot has 4 ns left.
