@@ -117,7 +117,10 @@ SIGNOFF OPEN.
 | `make main` | the 100-cycle staircase at typical, printing each cycle's input, sample and error, and writing `build/staircase_tt.png` |
 | `make test` | rebuilds the gm/ID tables, runs the Python tests, runs `signoff run` on each configuration in `signoff/` and prints the pending list |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. CI_TIME
+CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone on this
+8-core machine with an empty HOME, the CI run of 2026-12-25 took 1156 s (19.3 minutes), of
+which the signoff run's simulations took 1142 s, and ended in SIGNOFF OPEN with every failed
+item on the pending list.
 
 ## Documents
 
