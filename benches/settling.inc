@@ -12,7 +12,7 @@ vpd pds 0 0
 vpre pres 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 
 .save v(phi2) v(voutp) v(voutn) v(vcm) v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
-+ @n.xdut.xota.xm5p.nsg13_lv_nmos[ids]
++ @n.xdut.xota.xm5p.nsg13_lv_nmos[ids] @n.xdut.xota.xm5n.nsg13_lv_nmos[ids]
 .tran 0.05n 1006n
 
 .control

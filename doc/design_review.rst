@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan of wattsense was reviewed before design work, with concrete cases worked through it
-on paper. A second reading of the plan and the specification added three cases (S1 to S3). Each finding below carries the test or run that
-covers it. Figures are from the schematic (every block is still a schematic) and name their
-run as the configuration's bench and corner, for example ``signoff sim signoff/wattsense.toml
-gain --corner tt``. Rows whose result reads "not yet" wait for a part that is not built, and
+on paper. A second reading of the plan and the specification added three cases (S1 to S3).
+Each finding below carries the test or run that covers it. Figures are from the schematic
+(every block is still a schematic) and name their run as the configuration's bench and
+corner, for example ``signoff sim signoff/wattsense.toml gain --corner tt``; the rows that
+``signoff run`` judges gave the same figures in the CI run of 2026-12-25. Rows whose result reads "not yet" wait for a part that is not built, and
 stand on the pending list (``signoff/pending``).
 
 .. list-table::
@@ -74,8 +75,8 @@ stand on the pending list (``signoff/pending``).
        charge-balance value through 10 Mohm. Each compares its operating point with that
        reference and prints no figure beyond 20 mV.
      - Every AC and noise bench at every corner. The largest difference was 11.6 mV, at
-       ss_hot. Before
-       the tie was moved off vcmi, the summing nodes sat 36 mV below the transient at tt.
+       ss_hot. Before the tie was moved off vcmi, the summing nodes sat 36 mV below the
+       transient at tt.
    * - R6
      - Powered down, vbn is 0, so the CMFB wakes railed and needs about 27 cycles.
      - startup
@@ -127,7 +128,7 @@ stand on the pending list (``signoff/pending``).
    * - S3
      - Nothing ties ctrl's zero and valid to the ADC sample they describe.
      - calibration
-     - ctrl is not built. Its rule is in the README: clk rises with phi1, zero changes only
-       outside phi1, and valid and a calibration flag are given per ADC sample, delayed to
+     - ctrl is not built. Its rule is in the README: clk is phi1, zero changes only on the
+       fall of phi1, and valid and a calibration flag are given per ADC sample, delayed to
        match it. Both transitions are to be checked in the logic bench.
      - not yet

@@ -93,7 +93,7 @@ xd1p d1 du vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1
 xd2n d2 d1 vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1
 * second stage
 xd2p d2 d1 vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
-* 0.9 pf of reset gates, edge under 0.3 ns at ss_hot
+* about 1.2 pf of reset gates and the output bridge, edge 0.12 ns at ss_hot
 xd3n p1d d2 vssa vssa sg13_lv_nmos w=24u l=0.13u ng=4
 * output stage
 xd3p p1d d2 vdda vdda sg13_lv_pmos w=48u l=0.13u ng=8

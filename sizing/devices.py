@@ -296,7 +296,7 @@ DEVICES = [
     dict(block="clkgen", name="xd1p", type="pmos", l=0.13, w=3.0, ng=1, reason="p1d driver, first stage"),
     dict(block="clkgen", name="xd2n", type="nmos", l=0.13, w=6.0, ng=1, reason="p1d driver, taper of 4"),
     dict(block="clkgen", name="xd2p", type="pmos", l=0.13, w=12.0, ng=2, reason="p1d driver, taper of 4"),
-    dict(block="clkgen", name="xd3n", type="nmos", l=0.13, w=24.0, ng=4, reason="p1d output, 0.9 pf of reset gates"),
+    dict(block="clkgen", name="xd3n", type="nmos", l=0.13, w=24.0, ng=4, reason="p1d output, 1.2 pf of reset gates and bridge"),
     dict(block="clkgen", name="xd3p", type="pmos", l=0.13, w=48.0, ng=8, reason="p1d output, twice the nmos"),
     dict(block="clkgen", name="xb1n", type="nmos", l=0.13, w=1.0, ng=1, reason="p1db driver, first stage"),
     dict(block="clkgen", name="xb1p", type="pmos", l=0.13, w=2.0, ng=1, reason="p1db driver, first stage"),

@@ -52,7 +52,7 @@ def test_offset_by_hand():
     assert values["input pair, 1 sigma"] == pytest.approx(0.5645e-3, rel=1e-3)
     assert values["folding sinks by gm ratio, 1 sigma"] == pytest.approx(0.5791e-3, rel=1e-3)
     assert values["sources by gm ratio, 1 sigma"] == pytest.approx(0.3086e-3, rel=1e-3)
-    assert budget.referral_factor(1.0e-12, 0.25e-12, 0.28e-12, 0.066) == pytest.approx(1.5465, rel=1e-6)
+    assert budget.referral_factor(1.0e-12, 0.25e-12, 0.28e-12, 0.028) == pytest.approx(1.537, rel=1e-6)
     assert total == pytest.approx(4.491e-3, rel=2e-3)
 
 
@@ -66,8 +66,8 @@ def test_settling_by_hand():
 def test_totals_against_limits():
     _, gain = budget.gain_rows(DESIGN)
     _, noise = budget.noise_rows(DESIGN)
-    # 1 / (13916 x 0.1634) = 0.0440 %, sqrt(126.4^2 + 90^2 + 30^2 + 50^2) = 165.8 uV
-    assert gain == pytest.approx(0.3771e-2, rel=2e-3)
+    # 1 / (13916 x 0.1634) = 0.0440 %, total 0.3777 %, sqrt(126.4^2 + 90^2 + 30^2 + 50^2) = 165.8 uV
+    assert gain == pytest.approx(0.3777e-2, rel=2e-3)
     assert noise == pytest.approx(165.8e-6, rel=1e-3)
     assert gain < budget.LIMITS["gain_error"]
     assert noise < budget.LIMITS["noise"]
@@ -94,3 +94,11 @@ def test_command_prints_markdown():
     for title in ("### Gain error", "### Noise", "### Offset", "### Settling"):
         assert title in completed.stdout
     assert "|---|" in completed.stdout
+
+
+def test_readme_quotes_the_budget():
+    readme = (pathlib.Path(budget.__file__).parents[1] / "README.md").read_text()
+    start, end = "<!-- budget start -->\n", "\n<!-- budget end -->"
+    assert start in readme and end in readme
+    quoted = readme.split(start, 1)[1].split(end, 1)[0]
+    assert quoted == budget.report().strip()

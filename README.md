@@ -71,8 +71,9 @@ The project's own rows, from the same run:
 
 ![The staircase at tt: the ADC sample against four times the input, and each cycle's error](doc/staircase_tt.png)
 
-The plot is written by `make main` (`python3 -m wattsense.plot staircase`) from the staircase run
-at tt and committed as `doc/staircase_tt.png`.
+`make main` writes this plot to `build/staircase_tt.png`. The committed `doc/staircase_tt.png`
+was made by `python3 -m wattsense.plot staircase` from the run `signoff sim
+signoff/wattsense.toml staircase --corner tt` of the same circuit.
 
 Open, and on `signoff/pending` with their figures: the noise row at ss_hot, where the phi1
 charge term and the amplify-phase term of the folded cascode together exceed the budget; the
@@ -80,6 +81,70 @@ folding sinks' 30 mV saturation margin at ss_hot (they sit 2.8 mV inside triode 
 DC gain still reads 82.9 dB); and the output common mode of the first sample under mismatch.
 Not built yet: the control logic `ctrl` with its flow, the real-number model, the drawn OTA core
 with its layout-rule measurement, and the four planted faults.
+
+## Budget
+
+The budget is printed by `python3 -m wattsense.budget` and copied here unchanged between the
+markers; `tests/test_budget.py` holds this section to the script's output. A0 and the loop's
+unity-gain frequencies are schematic figures of the ota_ac and pm_diff benches, the device gm
+come from the gm/ID tables, and the OTA noise, clamp noise, switch noise, settling, injection
+and ADC lines are the plan's allocations, not measurements. The benches' figures are in the
+results above; where a bench reads more than its allocation (noise at ss_hot), the row is open.
+
+<!-- budget start -->
+Feedback factor beta = 0.1634, A0 = 13916 (82.87 dB) at ss_hot. The differential loop crosses unity at 32.2 MHz at ss_hot and 39.6 MHz at tt, so the OTA unity-gain frequency f_cl / beta is 197 and 242 MHz. For comparison, gm / (2 pi C) of the input pair at tt into the 0.709 pF amplify-phase load is 455 MHz without wiring.
+
+### Gain error
+
+| contribution | value (%) | allocation (%) |
+|---|---|---|
+| finite gain, 1 / (A0 beta) | 0.044 | 0.10 |
+| Cs/Cf mismatch, 3 sigma | 0.184 | 0.18 |
+| incomplete settling | 0.050 | 0.05 |
+| OTA-side injection | 0.050 | 0.05 |
+| ADC sampling | 0.050 | 0.05 |
+| total | 0.378 | 0.43 |
+| the specification's limit | 0.50 |  |
+
+Over: Cs/Cf mismatch, 3 sigma is 0.1837 % against its allocation of 0.18 %.
+
+Cs/Cf: one unit of 166.7 um2 has sigma 0.0775 %. Cs of 4 units over Cf of 1 gives sqrt(1/4 + 1/1) x 0.0775 % = 0.0866 % per side, and the differential gain averages the two sides, so sigma is 0.0612 % and 3 sigma 0.184 %.
+
+### Noise, differential, input-referred
+
+| contribution | rms (uV) |
+|---|---|
+| summing-node kT/C at 105 C | 126.4 |
+| OTA thermal, amplify phase | 90.0 |
+| output clamp, gm Ron = 0.028 | 30.0 |
+| input short and ADC switches | 50.0 |
+| total, root sum square | 165.8 |
+| the specification's limit | 170 |
+
+### Offset at tt, input-referred
+
+| contribution | value (mV) |
+|---|---|
+| input pair, 1 sigma | 0.564 |
+| folding sinks by gm ratio, 1 sigma | 0.579 |
+| sources by gm ratio, 1 sigma | 0.309 |
+| OTA, 1 sigma | 0.865 |
+| 3 sigma x referral 1.537 | 3.991 |
+| injection mismatch | 0.500 |
+| total, 3 sigma | 4.49 |
+| the specification's limit | 6 |
+
+### Settling to 0.1 % at ss_hot
+
+| step | time (ns) |
+|---|---|
+| clock path | 1.00 |
+| slewing | 1.00 |
+| linear, ln(1000) tau, f_cl = 32.2 MHz | 34.14 |
+| doublet and ADC switch | 3.00 |
+| total | 39.14 |
+| the specification's limit | 40 |
+<!-- budget end -->
 
 ## Blocks
 
@@ -116,6 +181,9 @@ SIGNOFF OPEN.
 |---|---|
 | `make main` | the 100-cycle staircase at typical, printing each cycle's input, sample and error, and writing `build/staircase_tt.png` |
 | `make test` | rebuilds the gm/ID tables, runs the Python tests, runs `signoff run` on each configuration in `signoff/` and prints the pending list |
+
+Both install the Python packages they use with pip. On a machine without make or git, `.ci/run`
+installs them with apt-get before it calls `make test`.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone on this
 8-core machine with an empty HOME, the CI run of 2026-12-25 took 1156 s (19.3 minutes), of

@@ -21,3 +21,8 @@ over Cs, (Cs (vsum - vplate) + Cf (vsum - vout) + Cin vsum) / Cs for each side, 
 for the pair gates and routing. The rail source gets acmag=1 before each .noise. On the schematic at tt
 (`signoff sim signoff/wattsense.toml noise --corner tt`) the term reads 124 uV, and with the
 125 uV of the amplify phase the total is 176 uV, above the specification's 170 uV.
+
+## Status
+
+With the later circuit the same bench reads 159.3 uV at tt and 179.7 uV at ss_hot (CI run of
+2026-12-25, schematic), so the noise row stays open at ss_hot on `signoff/pending`.

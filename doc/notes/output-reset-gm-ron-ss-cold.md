@@ -12,10 +12,10 @@ read 0.056 to 0.081 at tt, 0.107 to 0.162 at ss_hot and 0.029 to 0.038 at ff_col
 
 The gates clamp the outputs to vcm, half of the 1.08 V supply, where both halves of a
 transmission gate have only 0.54 V of gate drive. At the slow, cold corner that is close to
-threshold: the NMOS conducts 5.1 mS without mismatch, but the OTA's phi1 common-mode current,
+threshold: the NMOS conducts 5.1 mS without mismatch (read with the bridge below in place), but the OTA's phi1 common-mode current,
 which follows the sink-to-source mismatch, lifts vcm and the outputs by about 20 mV through the
 reference's 1 kohm, and the worst seed's NMOS then conducted 3.0 mS. The comment beside the
-NMOS had claimed 150 ohm at ss_cold, from the gm/ID tables at the ideal level.
+NMOS had claimed 150 ohm at ss_cold.
 
 ## Fix
 
@@ -43,5 +43,5 @@ circuit at ss_cold gave -3.42 to +3.56 mV (sigma 1.16 mV), against -3.59 to +3.7
 bridge. The bridge itself therefore does not add offset: 30 seeds estimate sigma only to about
 13 %, and these two draws of one circuit differ by 40 %. The bridge stays in the sampler, where
 it belongs, and the offset row is judged on the draws that this gives, which leave 0.6 mV to the
-limit at ff_cold. Runs: `signoff sim signoff/wattsense.toml offset --corner tt` and
-`--corner ss_cold` on the project and on the copy with the bridge moved.
+limit at ff_cold. Runs: `signoff sim signoff/wattsense.toml offset --corner tt` and `--corner ss_cold` on the
+project, and `--corner ss_cold` alone on the copy with the bridge moved.
