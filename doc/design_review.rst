@@ -107,7 +107,7 @@ stand on the pending list (``signoff/pending``).
      - CI time, estimated at 19 minutes on 8 cores.
      - CI time
      - The gain bench is short (four cycles).
-     - The CI time is recorded in the README: 1156 s on a clean clone on 8 cores.
+     - The CI time is recorded in the README: 1116 s on a clean clone on 8 cores.
    * - S1
      - If the bias or the OTA never wakes, every sample is the same wrong value, so a wake-up
        judged against the run's final value reads 0 cycles.

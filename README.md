@@ -186,8 +186,8 @@ Both install the Python packages they use with pip. On a machine without make or
 installs them with apt-get before it calls `make test`.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone on this
-8-core machine with an empty HOME, the CI run of 2026-12-25 took 1156 s (19.3 minutes), of
-which the signoff run's simulations took 1142 s, and ended in SIGNOFF OPEN with every failed
+8-core machine with an empty HOME, the CI run of 2026-12-25 took 1116 s (18.6 minutes), of
+which the signoff run's simulations took 1106 s, and ended in SIGNOFF OPEN with every failed
 item on the pending list.
 
 ## Documents
