@@ -133,6 +133,35 @@ def test_pm_boost_broken_loop_fails(run_post, cases, name, file):
     assert file in run.stderr
 
 
+@pytest.mark.parametrize("name, slow", [("boost_window_n_slow", "n"), ("boost_window_p_slow", "p")])
+def test_boost_window(run_post, cases, name, slow):
+    run = run_post("boost_window", "--dir", cases / name)
+    assert run.returncode == 0, run.stderr
+    closed, _ = make_cases.two_pole_expected(*make_cases.WINDOW_DIFF)
+    pole = make_cases.lag_frequency(45.0, *make_cases.WINDOW_DIFF)
+    slow_unity, _ = make_cases.two_pole_expected(*make_cases.WINDOW_SLOW)
+    fast_unity, _ = make_cases.two_pole_expected(*make_cases.WINDOW_FAST)
+    fast = "p" if slow == "n" else "n"
+
+    assert run.figures["f_cl_mhz"] == pytest.approx(closed / 1e6, rel=0.01)
+    assert run.figures["f_nd_mhz"] == pytest.approx(pole / 1e6, rel=0.01)
+    assert run.figures[f"f_boost_{slow}_mhz"] == pytest.approx(slow_unity / 1e6, rel=0.01)
+    assert run.figures[f"f_boost_{fast}_mhz"] == pytest.approx(fast_unity / 1e6, rel=0.01)
+    assert run.figures["window_low"] == pytest.approx(slow_unity / closed, rel=0.02)
+    assert run.figures["window_high"] == pytest.approx(pole / fast_unity, rel=0.02)
+    assert f"slowest booster boost_{slow}" in run.stdout
+    assert_plain_lines(run)
+
+
+@pytest.mark.parametrize("name, file", [("boost_window_no_pole", "loop_diff.txt"),
+                                        ("boost_window_missing_p", "loop_boost_p.txt"),
+                                        ("pm_boost_dm_worse", "loop_diff.txt")])
+def test_boost_window_broken_fails(run_post, cases, name, file):
+    run = run_post("boost_window", "--dir", cases / name)
+    assert_failed(run)
+    assert file in run.stderr
+
+
 def test_pm_reads_only_loop_txt(run_post, cases):
     assert_failed(run_post("pm", "--dir", cases / "pm_boost_dm_worse"))
 

@@ -245,6 +245,33 @@ def phase_margin(frequency, t_re, t_im):
     return float(180 + phase_at_unity), float(unity)
 
 
+def phase_lag_frequency(frequency, t_re, t_im, above, lag=45.0):
+    """First frequency above `above` Hz where T's phase lies `lag` degrees past -90.
+
+    With one dominant pole the phase of T sits near -90 degrees well above it, so the
+    frequency where it reaches -90 - lag stands for the next pole (lag 45: that pole's own
+    frequency). The phase is unwrapped from the lowest frequency and interpolated in log f.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(t_re, dtype=float) + 1j * np.asarray(t_im, dtype=float)
+    if np.any(frequency <= 0):
+        raise MeasurementError("frequency column has a value not above 0 Hz")
+    if loop[0].real <= 0:
+        raise MeasurementError(
+            f"T at {frequency[0]:.4g} Hz has a negative real part (positive feedback)")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    level = -90.0 - lag
+    beyond = np.flatnonzero((frequency[1:] > above) & (phase[:-1] > level) & (phase[1:] <= level))
+    if len(beyond) == 0:
+        raise MeasurementError(
+            f"the phase never falls to {level:g} deg above {above:.4g} Hz "
+            f"(it ends at {phase[-1]:.1f} deg, {frequency[-1]:.4g} Hz)")
+    index = beyond[0]
+    log_f = np.log10(frequency)
+    fraction = (phase[index] - level) / (phase[index] - phase[index + 1])
+    return float(10 ** (log_f[index] + fraction * (log_f[index + 1] - log_f[index])))
+
+
 def input_noise_uv(v_sum_rms, c_total, c_s, v_out_rms, gain):
     """Input-referred noise in uV rms from summing-node and amplify-phase output noise."""
     return 1e6 * math.sqrt((v_sum_rms * c_total / c_s) ** 2 + (v_out_rms / gain) ** 2)

@@ -115,7 +115,30 @@ def pm_boost(folder, options):
     return lines, figures
 
 
-# pm, pm_diff and pm_cm write loop.txt, and the booster benches write loop_dm.txt and loop_cm.txt
+def boost_window(folder, options):
+    _, closed = loop_margin(folder / "loop_diff.txt")
+    data = waveform.load(folder / "loop_diff.txt", ["frequency", "t_re", "t_im"])
+    try:
+        pole = measure.phase_lag_frequency(data["frequency"], data["t_re"], data["t_im"], closed)
+    except MeasurementError as error:
+        raise MeasurementError(f"{folder / 'loop_diff.txt'}: {error}") from None
+    boost = {side: loop_margin(folder / f"loop_boost_{side}.txt")[1] for side in ("n", "p")}
+
+    lines = [f"differential loop crosses unity at {closed / 1e6:.4f} MHz, "
+             f"phase 135 deg down at {pole / 1e6:.4f} MHz"]
+    lines += [f"boost_{side} differential loop crosses unity at {unity / 1e6:.4f} MHz"
+              for side, unity in boost.items()]
+    slowest = min(boost, key=boost.get)
+    fastest = max(boost, key=boost.get)
+    lines.append(f"slowest booster boost_{slowest}, fastest boost_{fastest}")
+    figures = [("f_cl_mhz", closed / 1e6), ("f_nd_mhz", pole / 1e6),
+               ("f_boost_n_mhz", boost["n"] / 1e6), ("f_boost_p_mhz", boost["p"] / 1e6),
+               ("window_low", boost[slowest] / closed), ("window_high", pole / boost[fastest])]
+    return lines, figures
+
+
+# pm, pm_diff and pm_cm write loop.txt, the booster benches loop_dm.txt and loop_cm.txt, and
+# boost_window loop_diff.txt, loop_boost_n.txt and loop_boost_p.txt
 BENCHES = {
     "staircase": staircase,
     "gain": gain,
@@ -126,6 +149,7 @@ BENCHES = {
     "pm_cm": pm,
     "pm_boost_n": pm_boost,
     "pm_boost_p": pm_boost,
+    "boost_window": boost_window,
 }
 
 

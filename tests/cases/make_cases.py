@@ -49,6 +49,11 @@ BOOST_LOOPS = {
 }
 BOOST_SWEEP = (10e3, 10e9)
 
+# boost window: the differential loop and each booster's differential loop as (dc gain, poles)
+WINDOW_DIFF = (1000.0, (40e3, 2e9))
+WINDOW_SLOW = (3000.0, (50e3, 3e9))
+WINDOW_FAST = (3000.0, (100e3, 3e9))
+
 
 def write(path, names, columns):
     path = HERE / path
@@ -218,6 +223,16 @@ def two_pole_expected(dc=LOOP_DC, poles=LOOP_POLES):
     return unity, margin
 
 
+def lag_frequency(lag, dc=LOOP_DC, poles=LOOP_POLES):
+    """Frequency in Hz where the two-pole phase reaches -90 - lag degrees, by bisection in log f."""
+    low, high = math.log10(poles[0]), math.log10(poles[1]) + 3
+    for _ in range(200):
+        middle = (low + high) / 2
+        phase = -math.degrees(math.atan(10**middle / poles[0]) + math.atan(10**middle / poles[1]))
+        low, high = (middle, high) if phase > -90 - lag else (low, middle)
+    return 10**low
+
+
 def loop_file(path, start, stop, dc=LOOP_DC, poles=LOOP_POLES):
     frequency = np.logspace(math.log10(start), math.log10(stop),
                             int(round(20 * math.log10(stop / start))) + 1)
@@ -240,6 +255,22 @@ def boost_cases():
     lines = garbled.read_text().splitlines()
     lines[40] = lines[40].replace("e+", "x+", 1)
     garbled.write_text("\n".join(lines) + "\n")
+
+
+def window_cases():
+    for folder, slow in (("boost_window_n_slow", "n"), ("boost_window_p_slow", "p")):
+        loop_file(f"{folder}/loop_diff.txt", *BOOST_SWEEP, *WINDOW_DIFF)
+        for side in ("n", "p"):
+            loop_file(f"{folder}/loop_boost_{side}.txt", *BOOST_SWEEP,
+                      *(WINDOW_SLOW if side == slow else WINDOW_FAST))
+
+    # the differential sweep stops before its phase reaches -135 deg
+    loop_file("boost_window_no_pole/loop_diff.txt", BOOST_SWEEP[0], 1e9, *WINDOW_DIFF)
+    for side in ("n", "p"):
+        loop_file(f"boost_window_no_pole/loop_boost_{side}.txt", *BOOST_SWEEP, *WINDOW_FAST)
+
+    loop_file("boost_window_missing_p/loop_diff.txt", *BOOST_SWEEP, *WINDOW_DIFF)
+    loop_file("boost_window_missing_p/loop_boost_n.txt", *BOOST_SWEEP, *WINDOW_SLOW)
 
 
 # broken files, made from the staircase case
@@ -311,6 +342,7 @@ def main():
     loop_file("pm_two_pole/loop.txt", 10.0, 10e9)
     loop_file("pm_no_crossing/loop.txt", 10.0, 1e6)
     boost_cases()
+    window_cases()
 
     broken_files(clean)
 
