@@ -6,7 +6,7 @@ STAIRCASE_RUN := build/signoff/wattsense.sim.staircase/spec/staircase/tt
 .PHONY: setup tables headroom main test pytest signoff
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib pytest klayout gdstk
 
 tables: setup
 	$(PYTHON) sizing/make_tables.py

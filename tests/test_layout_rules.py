@@ -1,0 +1,242 @@
+import re
+
+import gdstk
+import pytest
+
+import make_layout_cases as cases
+from conftest import FIGURE
+from wattsense import layout_rules
+
+FIGURES = ["lu_b_max_um", "wide_space_violations", "wide_pairs_checked"]
+POINT = re.compile(r"farthest N\+ point \(([-\d.]+), ([-\d.]+)\) um")
+
+
+class Run:
+    def __init__(self, returncode, stdout, stderr):
+        self.returncode = returncode
+        self.stdout = stdout
+        self.stderr = stderr
+        self.figures = {}
+        for line in stdout.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                self.figures[match.group(1)] = float(match.group(2))
+
+
+@pytest.fixture
+def run_rules(capsys):
+    def run(*paths):
+        returncode = layout_rules.main([str(path) for path in paths])
+        captured = capsys.readouterr()
+        return Run(returncode, captured.out, captured.err)
+    return run
+
+
+def assert_measured(run):
+    assert run.returncode == 0, run.stderr
+    assert [line.split(" = ")[0] for line in run.stdout.splitlines()[-3:]] == FIGURES
+    for line in run.stdout.splitlines()[:-3]:
+        assert " = " not in line, line
+
+
+def assert_failed(run):
+    assert run.returncode != 0
+    assert run.figures == {}
+    assert run.stderr.strip()
+
+
+# LU.b
+
+@pytest.mark.parametrize("tie_side", ["left", "right"])
+@pytest.mark.parametrize("reach", [19.9, 20.1])
+def test_lu_b_reach(run_rules, tmp_path, reach, tie_side):
+    expected = cases.reach_case(tmp_path / "reach.gds", reach, tie_side)
+    run = run_rules(tmp_path / "reach.gds")
+    assert_measured(run)
+    assert run.figures["lu_b_max_um"] == pytest.approx(expected, abs=0.01)
+    assert (run.figures["lu_b_max_um"] > 20) == (reach > 20)
+
+
+@pytest.mark.parametrize("reach", [19.9, 20.1])
+def test_lu_b_farthest_point_mid_strip(run_rules, tmp_path, reach):
+    expected = cases.midstrip_case(tmp_path / "midstrip.gds", reach)
+    run = run_rules(tmp_path / "midstrip.gds")
+    assert_measured(run)
+    assert run.figures["lu_b_max_um"] == pytest.approx(expected, abs=0.01)
+    assert (run.figures["lu_b_max_um"] > 20) == (reach > 20)
+
+    # the corners of the strip are only 3 um from a tie
+    x, y = map(float, POINT.search(run.stdout).groups())
+    assert x == pytest.approx(cases.snap((reach ** 2 - 9.0) ** 0.5), abs=0.05)
+    assert y == pytest.approx(0.0, abs=0.01)
+
+
+def test_lu_b_ignores_nplus_and_pplus_inside_nwell(run_rules, tmp_path):
+    far = 80.0
+    extra = (cases.nplus(far, 0.0, far + 1.0, 1.0)
+             + cases.tie(20.0, 0.0, 21.0, 1.0)
+             + [cases.rectangle("NWell", far - 2.0, -2.0, far + 3.0, 3.0),
+                cases.rectangle("NWell", 19.5, -2.0, 23.0, 3.0)])
+    expected = cases.reach_case(tmp_path / "wells.gds", 19.9, extra=extra)
+    run = run_rules(tmp_path / "wells.gds")
+    assert_measured(run)
+    assert run.figures["lu_b_max_um"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("cover", [None, "NWell", "PWell.block"])
+def test_lu_b_without_tie_fails(run_rules, tmp_path, cover):
+    run = run_rules(cases.untied_case(tmp_path / "untied.gds", cover))
+    assert_failed(run)
+    assert "no substrate tie" in run.stderr
+
+
+def test_lu_b_worst_over_files(run_rules, tmp_path):
+    expected = cases.reach_case(tmp_path / "reach.gds", 19.9)
+    cases.wide_pair_case(tmp_path / "wide.gds", "M1.e", 0.3)
+    for order in ((tmp_path / "reach.gds", tmp_path / "wide.gds"),
+                  (tmp_path / "wide.gds", tmp_path / "reach.gds")):
+        run = run_rules(*order)
+        assert_measured(run)
+        assert run.figures["lu_b_max_um"] == pytest.approx(expected, abs=0.01)
+        assert run.figures["wide_pairs_checked"] == 1
+
+
+def test_lu_b_ties_serve_only_their_own_cell(run_rules, tmp_path):
+    cases.reach_case(tmp_path / "reach.gds", 10.0)
+    cases.untied_case(tmp_path / "untied.gds")
+    assert_failed(run_rules(tmp_path / "reach.gds", tmp_path / "untied.gds"))
+
+    tied = cases.nplus(0, 0, 5, 1) + cases.tie(-2, 0, -1, 1) + [cases.rectangle("Metal1", 0, 3, 0.2, 3.2)]
+    untied = cases.nplus(0, 0, 5, 1)
+    assert_failed(run_rules(cases.write(tmp_path / "two_tops.gds", tied, untied)))
+
+
+def test_anchor_lu_b(run_rules, tmp_path):
+    run = run_rules(cases.wide_pair_case(tmp_path / "wide.gds", "M1.e", 0.3))
+    assert_measured(run)
+    assert run.figures["lu_b_max_um"] == pytest.approx(cases.ANCHOR_LU_B, abs=0.01)
+
+
+# space beside wide metal
+
+@pytest.mark.parametrize("wide_first", [True, False])
+@pytest.mark.parametrize("side", ["left", "right", "below", "above"])
+@pytest.mark.parametrize("offset", [-0.01, 0.01])
+@pytest.mark.parametrize("rule", list(cases.WIDE_CASES))
+def test_wide_pair(run_rules, tmp_path, rule, offset, side, wide_first):
+    space = cases.WIDE_CASES[rule][4]
+    run = run_rules(cases.wide_pair_case(tmp_path / "pair.gds", rule, space + offset, side,
+                                         wide_first))
+    assert_measured(run)
+    assert run.figures["wide_pairs_checked"] == 1
+    assert run.figures["wide_space_violations"] == (1 if offset < 0 else 0)
+    assert f"{rule} pair.gds:case: space {space + offset:.3f} um" in run.stdout
+
+
+def test_two_wide_lines_are_one_pair(run_rules, tmp_path):
+    run = run_rules(cases.lines_case(tmp_path / "both.gds", "Metal1", [(0, 0.5), (0.71, 1.21)], 5))
+    assert_measured(run)
+    assert run.figures["wide_pairs_checked"] == 1
+    assert run.figures["wide_space_violations"] == 1
+
+
+@pytest.mark.parametrize("halves", [[(0, 0.2), (0.2, 0.4)], [(0, 0.25), (0.15, 0.4)]])
+def test_touching_shapes_merge_into_a_wide_line(run_rules, tmp_path, halves):
+    run = run_rules(cases.lines_case(tmp_path / "merged.gds", "Metal1",
+                                     halves + [(0.61, 0.81)], 5))
+    assert_measured(run)
+    assert run.figures["wide_pairs_checked"] == 1
+    assert run.figures["wide_space_violations"] == 1
+
+
+@pytest.mark.parametrize("layer, width, gap", [("Metal1", 0.3, 0.2), ("Metal2", 0.39, 0.22),
+                                               ("Metal5", 0.39, 0.22)])
+def test_narrow_pair_is_not_checked(run_rules, tmp_path, layer, width, gap):
+    lines = [(0, width), (width + gap, 2 * width + gap)]
+    run = run_rules(cases.lines_case(tmp_path / "narrow.gds", layer, lines, 5))
+    assert_measured(run)
+    assert run.figures["wide_pairs_checked"] == 0
+    assert run.figures["wide_space_violations"] == 0
+
+
+@pytest.mark.parametrize("length, checked", [(1.0, 0), (1.01, 1)])
+def test_run_must_pass_the_rule(run_rules, tmp_path, length, checked):
+    shapes = [cases.rectangle("Metal1", 0, 0, 0.5, length),
+              cases.rectangle("Metal1", 0.71, -2, 0.91, 3)]
+    run = run_rules(cases.write(tmp_path / "run.gds", shapes + cases.anchor()))
+    assert_measured(run)
+    assert run.figures["wide_pairs_checked"] == checked
+    assert run.figures["wide_space_violations"] == checked
+
+
+@pytest.mark.parametrize("gap, checked", [(0.43, 1), (0.45, 0)])
+def test_window_is_twice_the_space(run_rules, tmp_path, gap, checked):
+    run = run_rules(cases.wide_pair_case(tmp_path / "window.gds", "M1.e", gap))
+    assert_measured(run)
+    assert run.figures["wide_pairs_checked"] == checked
+    assert run.figures["wide_space_violations"] == 0
+
+
+def test_topmetal2_inside_inductor_is_not_wide(run_rules, tmp_path):
+    cases.wide_pair_case(tmp_path / "plain.gds", "TM2.bR", 4.99)
+    library = gdstk.read_gds(str(tmp_path / "plain.gds"))
+    library.top_level()[0].add(cases.rectangle("IND", -1, -1, 7, 61))
+    library.write_gds(str(tmp_path / "inductor.gds"))
+    run = run_rules(tmp_path / "inductor.gds")
+    assert_measured(run)
+    assert run.figures["wide_pairs_checked"] == 0
+
+
+def test_layers_do_not_pair(run_rules, tmp_path):
+    shapes = [cases.rectangle("Metal1", 0, 0, 0.5, 5), cases.rectangle("Metal2", 0.6, 0, 0.8, 5)]
+    run = run_rules(cases.write(tmp_path / "layers.gds", shapes + cases.anchor()))
+    assert_measured(run)
+    assert run.figures["wide_pairs_checked"] == 0
+
+
+# command line and inputs
+
+def test_command_line(run_module, tmp_path):
+    cases.wide_pair_case(tmp_path / "under.gds", "M3.e", 0.23)
+    cases.midstrip_case(tmp_path / "midstrip.gds", 19.9)
+    run = run_module("wattsense.layout_rules", tmp_path / "under.gds", tmp_path / "midstrip.gds")
+    assert_measured(run)
+    assert run.figures == pytest.approx({"lu_b_max_um": 19.9, "wide_space_violations": 1,
+                                         "wide_pairs_checked": 1}, abs=0.01)
+
+
+def test_command_line_failure(run_module, tmp_path):
+    assert_failed(run_module("wattsense.layout_rules", tmp_path / "absent.gds"))
+
+
+def test_bad_inputs_fail(run_rules, tmp_path):
+    good = tmp_path / "good.gds"
+    cases.reach_case(good, 10.0)
+    (tmp_path / "garbage.gds").write_bytes(b"not a layout\n" * 20)
+    (tmp_path / "empty.gds").write_bytes(b"")
+    gdstk.Library().write_gds(str(tmp_path / "no_cells.gds"))
+
+    assert_failed(run_rules(tmp_path / "absent.gds"))
+    assert_failed(run_rules(good, tmp_path / "absent.gds"))
+    for name in ("garbage.gds", "empty.gds", "no_cells.gds"):
+        run = run_rules(tmp_path / name)
+        assert_failed(run)
+        assert name in run.stderr
+
+
+def test_missing_layers_fail(run_rules, tmp_path):
+    metal_only = cases.write(tmp_path / "metal.gds", [cases.rectangle("Metal1", 0, 0, 1, 5)])
+    run = run_rules(metal_only)
+    assert_failed(run)
+    assert "Activ" in run.stderr
+
+    activ_only = cases.write(tmp_path / "activ.gds", cases.nplus(0, 0, 1, 1) + cases.tie(2, 0, 3, 1))
+    run = run_rules(activ_only)
+    assert_failed(run)
+    assert "Metal1" in run.stderr
+
+    ties_only = cases.write(tmp_path / "ties.gds",
+                            cases.tie(2, 0, 3, 1) + [cases.rectangle("Metal1", 0, 0, 1, 5)])
+    run = run_rules(ties_only)
+    assert_failed(run)
+    assert "no N+ area" in run.stderr
