@@ -1,4 +1,8 @@
+import json
+import math
+import os
 import re
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -59,16 +63,15 @@ def test_lu_b_reach(run_rules, tmp_path, reach, tie_side):
 
 @pytest.mark.parametrize("reach", [19.9, 20.1])
 def test_lu_b_farthest_point_mid_strip(run_rules, tmp_path, reach):
-    expected = cases.midstrip_case(tmp_path / "midstrip.gds", reach)
+    point = cases.midstrip_case(tmp_path / "midstrip.gds", reach)
     run = run_rules(tmp_path / "midstrip.gds")
     assert_measured(run)
-    assert run.figures["lu_b_max_um"] == pytest.approx(expected, abs=0.01)
-    assert (run.figures["lu_b_max_um"] > 20) == (reach > 20)
+    assert run.figures["lu_b_max_um"] == pytest.approx(math.hypot(point[0], 3.0), abs=0.01)
+    assert run.figures["lu_b_max_um"] == pytest.approx(reach, abs=0.01)
 
-    # the corners of the strip are only 3 um from a tie
+    # the corners of the strip lie 3 um and 5 um from a tie
     x, y = map(float, POINT.search(run.stdout).groups())
-    assert x == pytest.approx(cases.snap((reach ** 2 - 9.0) ** 0.5), abs=0.05)
-    assert y == pytest.approx(0.0, abs=0.01)
+    assert (x, y) == pytest.approx(point, abs=0.02)
 
 
 def test_lu_b_ignores_nplus_and_pplus_inside_nwell(run_rules, tmp_path):
@@ -240,3 +243,27 @@ def test_missing_layers_fail(run_rules, tmp_path):
     run = run_rules(ties_only)
     assert_failed(run)
     assert "no N+ area" in run.stderr
+
+
+def test_layers_and_rules_come_from_the_kit():
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+    text = (tech / "sg13g2.lyp").read_text()
+    kit_layers = {name: (int(layer), int(datatype)) for name, layer, datatype in
+                  re.findall(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)</source>", text)}
+    ours = {"Activ.drawing": layout_rules.ACTIV, "pSD.drawing": layout_rules.PSD,
+            "nSD.block": layout_rules.NSD_BLOCK, "NWell.drawing": layout_rules.NWELL,
+            "PWell.block": layout_rules.PWELL_BLOCK, "DigiSub.drawing": layout_rules.DIGISUB,
+            "IND.drawing": layout_rules.IND}
+    ours.update({f"{name}.drawing": pair for name, pair in layout_rules.METALS.items()})
+    for name, pair in ours.items():
+        assert kit_layers[name] == pair, name
+
+    deck = json.loads((tech / "drc" / "rule_decks" / "sg13g2_tech_default.json").read_text())
+    values = deck["drc_rules"]
+    assert len(layout_rules.WIDE_RULES) == 11
+    for rule in layout_rules.WIDE_RULES:
+        key = rule.name.replace(".", "_")
+        if rule.layer.startswith("Metal") and rule.layer != "Metal1":
+            key = "Mn_" + key.split("_")[1]
+        assert (rule.space, rule.width, rule.run) == (
+            values[key], values[f"{key}_w"], values[f"{key}_cr"]), rule.name

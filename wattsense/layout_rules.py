@@ -226,7 +226,8 @@ def _facing(wide_edges, other_edges, rule):
     cross = unit[..., 0] * other[..., 1] - unit[..., 1] * other[..., 0]
     dot = np.sum(unit * other, axis=-1)
 
-    # the outward normal lies to the left, since hulls run clockwise
+    # klayout runs hulls clockwise and holes counterclockwise, so the normal pointing out of
+    # the metal lies to the left of every edge
     normal = np.stack([-unit[..., 1], unit[..., 0]], axis=-1)
     gap = np.sum((b0 - a0) * normal, axis=-1)
     far = np.sum((b0 - a0) * unit, axis=-1)

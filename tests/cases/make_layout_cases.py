@@ -23,7 +23,8 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
-GRID = 0.001
+# the kit's drawing grid
+GRID = 0.005
 
 # anchor: an N+ square with a tie 1 um to its left and a Metal1 pad, far from every case
 ANCHOR_ORIGIN = (-200.0, -200.0)
@@ -94,19 +95,24 @@ def reach_case(path, reach, tie_side="left", extra=()):
 
 
 def midstrip_case(path, reach):
-    """N+ strip with a tie above each end; the farthest point is the middle of the lower edge.
+    """N+ strip with a tie above each end, 3 um and 5 um up.
 
-    The ties come from a child cell placed with a 90 degree rotation, so the reader must
-    flatten and transform them.
+    The farthest point lies on the lower edge where the two corner distances are equal, which
+    is no vertex and no midpoint. The ties come from a child cell placed with a 90 degree
+    rotation, so the reader must flatten and transform them.
     """
-    half = snap(math.sqrt(reach ** 2 - 9.0))
-    length = 2 * half
+    across = math.sqrt(reach ** 2 - 9.0)
+    length = snap(across + math.sqrt(across ** 2 - 16.0))
     child = gdstk.Cell("tie")
     child.add(*tie(0.0, 0.0, 1.0, 1.0))
-    references = [(child, (0.0, 3.0), math.pi / 2), (child, (length + 1.0, 3.0), math.pi / 2)]
-    shapes = nplus(0.0, 0.0, length, 1.0) + [rectangle("Metal1", 0, 6, 0.2, 6.2)]
+    references = [(child, (0.0, 3.0), math.pi / 2), (child, (length + 1.0, 5.0), math.pi / 2)]
+    shapes = nplus(0.0, 0.0, length, 1.0) + [rectangle("Metal1", 0, 8, 0.2, 8.2)]
     write(path, (shapes, references))
-    return math.hypot(half, 3.0)
+    return midstrip_point(length), 0.0
+
+
+def midstrip_point(length):
+    return (length ** 2 + 16.0) / (2 * length)
 
 
 def untied_case(path, cover=None):
