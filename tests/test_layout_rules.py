@@ -1,10 +1,12 @@
 import json
 import math
 import os
+import random
 import re
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 import pytest
 
 import make_layout_cases as cases
@@ -172,7 +174,7 @@ def test_run_must_pass_the_rule(run_rules, tmp_path, length, checked):
     assert run.figures["wide_space_violations"] == checked
 
 
-@pytest.mark.parametrize("gap, checked", [(0.43, 1), (0.45, 0)])
+@pytest.mark.parametrize("gap, checked", [(0.22, 1), (0.435, 1), (0.44, 0)])
 def test_window_is_twice_the_space(run_rules, tmp_path, gap, checked):
     run = run_rules(cases.wide_pair_case(tmp_path / "window.gds", "M1.e", gap))
     assert_measured(run)
@@ -195,6 +197,48 @@ def test_layers_do_not_pair(run_rules, tmp_path):
     run = run_rules(cases.write(tmp_path / "layers.gds", shapes + cases.anchor()))
     assert_measured(run)
     assert run.figures["wide_pairs_checked"] == 0
+
+
+def _shape_pairs(edge_pairs, shapes):
+    def owner(edge):
+        middle = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
+        return next(index for index, shape in enumerate(shapes)
+                    if shape.inside(middle) or any(side.contains(middle)
+                                                    for side in shape.each_edge()))
+    pairs = {tuple(sorted((owner(pair.first), owner(pair.second)))) for pair in edge_pairs.each()}
+    return {pair for pair in pairs if pair[0] != pair[1]}
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_random_layouts_agree_with_klayout_separation(seed):
+    # the kit's deck runs sep shielded, which drops two wide lines facing each other, so the
+    # reference here runs it transparent
+    generator = random.Random(seed)
+    rule = layout_rules.WIDE_RULES[0]
+    empty = ["activ", "psd", "nsd_block", "nwell", "pwell_block", "digisub", "ind",
+             *layout_rules.METALS]
+    for _ in range(50):
+        metal = db.Region()
+        for _ in range(12):
+            width = generator.choice([160, 200, 300, 305, 400, 600, 1000])
+            length = generator.choice([500, 1000, 1005, 2000, 5000])
+            x, y = generator.randrange(0, 8000, 5), generator.randrange(0, 8000, 5)
+            if generator.random() < 0.5:
+                metal.insert(db.Box(x, y, x + width, y + length))
+            else:
+                metal.insert(db.Box(x, y, x + length, y + width))
+        metal.merge()
+        regions = {name: db.Region() for name in empty}
+        regions["Metal1"] = metal
+        pairs = [pair for pair in layout_rules.wide_pairs(layout_rules.Cell("random", 0.001, regions))
+                 if pair.rule == rule]
+
+        wide = metal.sized(-150).sized(150)
+        shapes = list(metal.each())
+        for distance, ours in ((220, sum(pair.violates for pair in pairs)), (440, len(pairs))):
+            reference = metal.separation_check(wide, distance, False, db.Metrics.Projection, None,
+                                               1001, None, False)
+            assert len(_shape_pairs(reference, shapes)) == ours
 
 
 # command line and inputs

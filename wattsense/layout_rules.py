@@ -235,7 +235,7 @@ def _facing(wide_edges, other_edges, rule):
     run = np.minimum(length, far) - np.maximum(0.0, near)
 
     window = WINDOW_FACTOR * rule.space
-    usable = ((np.abs(cross) < 1e-9) & (dot < 0) & (gap > EPSILON) & (gap < window)
+    usable = ((np.abs(cross) < 1e-9) & (dot < 0) & (gap > EPSILON) & (gap < window - EPSILON)
               & (run > rule.run + EPSILON))
     if not usable.any():
         return None
