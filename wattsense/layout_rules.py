@@ -43,6 +43,7 @@ METALS = {
 TOLERANCE = 0.005
 EPSILON = 1e-4
 WINDOW_FACTOR = 2.0
+CLEAR_SHOWN = 5
 
 
 @dataclass(frozen=True)
@@ -173,7 +174,7 @@ def _split(triangles):
                            ((a, ab, ca), (ab, b, bc), (ca, bc, c), (ab, bc, ca))])
 
 
-def farthest_from_ties(nplus, ties, dbu, chunk=20000):
+def farthest_from_ties(nplus, ties, dbu):
     """Largest distance from any point of nplus to the nearest tie edge, and where it lies.
 
     Branch and bound over triangles of the N+ area. The distance to one segment is convex,
@@ -183,6 +184,9 @@ def farthest_from_ties(nplus, ties, dbu, chunk=20000):
     """
     edges = _edges(_polygons(ties, dbu))
     triangles = _triangles(nplus, dbu)
+
+    # about 2e6 distances at a time keeps each temporary array near 16 MB
+    chunk = max(1, 500000 // len(edges))
     best, where = -1.0, None
     while len(triangles):
         bounds = np.empty(len(triangles))
@@ -304,7 +308,17 @@ def measure(paths):
         raise MeasurementError("no N+ area outside NWell in any top cell")
 
     pairs = [pair for cell in cells for pair in wide_pairs(cell)]
-    for pair in sorted(pairs, key=lambda pair: (not pair.violates, pair.space - pair.rule.space)):
+    for rule in WIDE_RULES:
+        measured = [pair for pair in pairs if pair.rule == rule]
+        if measured:
+            lines.append(f"{rule.name}: {len(measured)} measured, "
+                         f"{sum(pair.violates for pair in measured)} too close")
+
+    # every violation, then the few clear pairs nearest their rule
+    ranked = sorted(pairs, key=lambda pair: pair.space - pair.rule.space)
+    shown = [pair for pair in ranked if pair.violates]
+    shown += [pair for pair in ranked if not pair.violates][:CLEAR_SHOWN]
+    for pair in shown:
         verdict = "too close" if pair.violates else "clear"
         x, y = pair.where
         lines.append(f"{pair.rule.name} {pair.cell}: space {pair.space:.3f} um "
