@@ -3,6 +3,7 @@ import math
 import os
 import random
 import re
+import subprocess
 from pathlib import Path
 
 import gdstk
@@ -10,31 +11,21 @@ import klayout.db as db
 import pytest
 
 import make_layout_cases as cases
-from conftest import FIGURE
+from conftest import PostRun
 from wattsense import layout_rules
 
 FIGURES = ["lu_b_max_um", "wide_space_violations", "wide_pairs_checked"]
 POINT = re.compile(r"farthest N\+ point \(([-\d.]+), ([-\d.]+)\) um")
 
 
-class Run:
-    def __init__(self, returncode, stdout, stderr):
-        self.returncode = returncode
-        self.stdout = stdout
-        self.stderr = stderr
-        self.figures = {}
-        for line in stdout.splitlines():
-            match = FIGURE.match(line)
-            if match:
-                self.figures[match.group(1)] = float(match.group(2))
-
-
 @pytest.fixture
 def run_rules(capsys):
     def run(*paths):
-        returncode = layout_rules.main([str(path) for path in paths])
+        arguments = [str(path) for path in paths]
+        returncode = layout_rules.main(arguments)
         captured = capsys.readouterr()
-        return Run(returncode, captured.out, captured.err)
+        return PostRun(subprocess.CompletedProcess(arguments, returncode, captured.out,
+                                                   captured.err))
     return run
 
 
