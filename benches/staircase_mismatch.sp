@@ -1,5 +1,5 @@
 * wattsense staircase under mismatch: zero taken at one end of the vcore range, then the rail
-* ramps at 50 mV/us to the other end, 70 cycles
+* moves at 250 mV/us to the other end, 24 cycles
 
 .include netlist/wattsense.spice
 .include benches/frontend.inc
@@ -7,7 +7,8 @@
 * zero taken at whichever end of the range the corner's vcore is nearer, 0.7 V at tt
 .param vstart = {vcore > 0.85 ? 1.0 : 0.7}
 .param vend = {1.7 - vstart}
-vrail srcp 0 pwl(0 {vstart} 500n {vstart} 6500n {vend})
+* five times the dvfs slew of the main staircase, so the far end is reached in 12 cycles
+vrail srcp 0 pwl(0 {vstart} 500n {vstart} 1700n {vend})
 
 * shunt drop: 0, 75 and 37.5 mV in turn, one level a cycle, changing mid amplify phase
 vdrop srcp srcn pwl(0 0 175n 0 176n 0.075 275n 0.075 276n 0.0375 375n 0.0375 376n 0 475n 0) r=175n
@@ -19,7 +20,7 @@ vpre pres 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 
 .save v(phi1) v(phi2) v(srcp) v(srcn) v(voutp) v(voutn) v(vcm)
 + v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
-.tran 0.1n 7002n
+.tran 0.1n 2402n
 
 .control
 run

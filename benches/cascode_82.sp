@@ -1,0 +1,13 @@
+* wattsense least rising-side cascode current in 82 mV steps, beyond full scale
+
+.include netlist/wattsense.spice
+.include benches/frontend.inc
+
+.save @n.xdut.xota.xm5p.nsg13_lv_nmos[ids] @n.xdut.xota.xm5n.nsg13_lv_nmos[ids]
+.control
+set cascode
+.endc
+
+.param vstep = 0.082
+.include benches/settling.inc
+.end

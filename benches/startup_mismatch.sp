@@ -1,0 +1,30 @@
+* wattsense wake-up under mismatch: 5 cycles powered down, then pd released with preset for 6 cycles
+
+.include netlist/wattsense.spice
+.include benches/frontend.inc
+
+vrail srcp 0 {vcore}
+vdrop srcp srcn 0.0375
+
+vphi1 phi1s 0 pulse({vdd} 0 47n 0.2n 0.2n 52.8n 100n)
+vphi2 phi2s 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
+vpd pds 0 pwl(0 {vdd} 499.8n {vdd} 500n 0)
+vpre pres 0 pwl(0 {vdd} 1100n {vdd} 1100.2n 0)
+
+.save v(phi1) v(phi2) v(srcp) v(srcn) v(voutp) v(voutn) v(vcm)
++ v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
+.tran 0.1n 3502n
+
+.control
+run
+let vind = v(srcp) - v(srcn)
+let vadc = v(xadc.topp) - v(xadc.botp) - v(xadc.topn) + v(xadc.botn)
+let vocm = (v(voutp) + v(voutn)) / 2
+let phi1 = v(phi1)
+let phi2 = v(phi2)
+let vcm = v(vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt phi1 phi2 vind vadc vocm vcm
+.endc
+.end
