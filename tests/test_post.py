@@ -88,6 +88,21 @@ def test_startup_release_option(run_post, cases):
 
 def test_startup_never_wakes_fails(run_post, cases):
     assert_failed(run_post("startup", "--dir", cases / "startup_never"))
+    assert_failed(run_post("startup", "--dir", cases / "startup_cm_stuck", "--against", "final"))
+
+
+def test_startup_against_final_value(run_post, cases):
+    # an offset of 10 mV never meets 4 x input, but wakes against the run's own last sample
+    assert_failed(run_post("startup", "--dir", cases / "startup_offset"))
+    run = run_post("startup", "--dir", cases / "startup_offset", "--against", "final")
+    assert run.returncode == 0, run.stderr
+    assert run.figures["wake_cycles"] == make_cases.STARTUP_WAKE
+    run = run_post("startup", "--dir", cases / "startup_wakes", "--against", "final")
+    assert run.figures["wake_cycles"] == make_cases.STARTUP_WAKE
+
+
+def test_startup_against_final_needs_a_constant_input(run_post, cases):
+    assert_failed(run_post("startup", "--dir", cases / "staircase", "--against", "final"))
 
 
 @pytest.mark.parametrize("bench", ["pm", "pm_diff", "pm_cm"])

@@ -196,15 +196,24 @@ def minimum_over(t, v, intervals):
     return min(float(np.min(_segment(t, v, start, stop)[1])) for start, stop in intervals)
 
 
-def wake_cycles(vin, samples, ocm, gain=GAIN, tolerance=1.8e-3, cm_tolerance=20e-3):
+def wake_cycles(vin, samples, ocm, gain=GAIN, tolerance=1.8e-3, cm_tolerance=20e-3, against="input"):
     """First cycle from which every output sample is within tolerance of gain x input
+    (against="final": of the run's last sample, for a constant input with its offset)
     and its output common mode within cm_tolerance of the reference."""
     vin = np.asarray(vin, dtype=float)
     samples = np.asarray(samples, dtype=float)
     ocm = np.asarray(ocm, dtype=float)
     if len(samples) == 0:
         raise MeasurementError("no complete cycle after release")
-    good = (np.abs(samples - gain * vin) <= tolerance) & (np.abs(ocm) <= cm_tolerance)
+    if against == "final":
+        if np.ptp(vin) > 0:
+            raise MeasurementError("the input moves, so the last sample is no final value")
+        target = np.full(len(samples), samples[-1])
+    elif against == "input":
+        target = gain * vin
+    else:
+        raise MeasurementError(f"unknown reference {against!r}")
+    good = (np.abs(samples - target) <= tolerance) & (np.abs(ocm) <= cm_tolerance)
     if not good[-1]:
         raise MeasurementError(f"no wake-up: the last of {len(samples)} cycles is still out of tolerance")
     bad = np.flatnonzero(~good)

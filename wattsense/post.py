@@ -82,7 +82,8 @@ def startup(folder, options):
     wake = measure.wake_cycles(
         [cycle.vin for cycle in cycles],
         [cycle.sample for cycle in cycles],
-        [cycle.ocm for cycle in cycles])
+        [cycle.ocm for cycle in cycles],
+        against=options.against)
     lines = [_cycle_line(number, cycle, f", output cm {cycle.ocm * 1e3:+.2f} mV from vcm")
              for number, cycle in enumerate(cycles)]
     figures = [("wake_cycles", wake), ("first_ocm_mv", cycles[0].ocm * 1e3)]
@@ -161,6 +162,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--release-ns", type=float, default=2000.0,
                         help="startup: time after which the first phi1 rise starts cycle 0")
+    parser.add_argument("--against", choices=["input", "final"], default="input",
+                        help="startup: judge each sample against 4 x input or the last sample")
     options = parser.parse_args(argv)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")

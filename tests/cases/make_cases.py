@@ -37,6 +37,7 @@ INJECTION = -2e-3
 RELEASE_CYCLES = 20
 STARTUP_INPUT = 37.5e-3
 STARTUP_WAKE = 5
+STARTUP_OFFSET = 10e-3
 
 # two-pole loop gain
 LOOP_DC = 3000.0
@@ -142,12 +143,12 @@ def startup_levels(count, wakes=True):
     return error, ocm
 
 
-def startup_run(after_release=12, wakes=True):
+def startup_run(after_release=12, wakes=True, offset=0.0, cm_shift=0.0):
     total = RELEASE_CYCLES + after_release
     vin = np.full(total, STARTUP_INPUT)
     error, ocm_after = startup_levels(after_release, wakes)
-    samples = np.concatenate((np.zeros(RELEASE_CYCLES), GAIN * STARTUP_INPUT + error))
-    ocm = np.concatenate((np.full(RELEASE_CYCLES, -VCM), ocm_after))
+    samples = np.concatenate((np.zeros(RELEASE_CYCLES), GAIN * STARTUP_INPUT + offset + error))
+    ocm = np.concatenate((np.full(RELEASE_CYCLES, -VCM), ocm_after + cm_shift))
     return cycle_run(vin, samples, ocm)
 
 
@@ -338,6 +339,8 @@ def main():
 
     write("startup_wakes/startup.txt", CYCLE_NAMES, startup_run())
     write("startup_never/startup.txt", CYCLE_NAMES, startup_run(wakes=False))
+    write("startup_offset/startup.txt", CYCLE_NAMES, startup_run(offset=STARTUP_OFFSET))
+    write("startup_cm_stuck/startup.txt", CYCLE_NAMES, startup_run(cm_shift=30e-3))
 
     loop_file("pm_two_pole/loop.txt", 10.0, 10e9)
     loop_file("pm_no_crossing/loop.txt", 10.0, 1e6)
