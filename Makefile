@@ -3,14 +3,18 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STAIRCASE_RUN := build/signoff/wattsense.sim.staircase/spec/staircase/tt
 
-.PHONY: setup tables headroom main test pytest signoff
+.PHONY: setup tables headroom layout main test pytest signoff
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib pytest gdstk
 
 tables: setup
 	$(PYTHON) sizing/make_tables.py
 	git diff --exit-code --stat -- sizing/tables
+
+# gds of the ota core under build/layout and its picture in doc/
+layout: setup
+	$(PYTHON) layout/core.py
 
 headroom:
 	$(PYTHON) benches/make_headroom.py
@@ -26,7 +30,7 @@ main: setup
 pytest: tables headroom
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables headroom
+signoff: tables headroom layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

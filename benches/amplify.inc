@@ -37,6 +37,8 @@ xadc voutp voutn vcm ck rst vdda vssa adc_load
 xcwsp sump vssa cparasitic c=10f
 xcwsn sumn vssa cparasitic c=10f
 xcwcl ctl vssa cparasitic c=5f
+xcwop voutp vssa cparasitic c=20f
+xcwon voutn vssa cparasitic c=20f
 
 * loop probes: series voltage and shunt current at the ota outputs and at both booster outputs
 vpop oap voutp dc 0 ac 0

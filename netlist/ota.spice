@@ -32,9 +32,4 @@ xm6n outn gpn yn vdda sg13_lv_pmos w=120u l=0.26u ng=20 $ 100 ua, gm/id 18
 xm7p yp vbp vdda vdda sg13_lv_pmos w=100u l=0.5u ng=10 $ 100 ua, gm/id 14, 50 um2 for matching
 xm7n yn vbp vdda vdda sg13_lv_pmos w=100u l=0.5u ng=10 $ 100 ua, gm/id 14
 
-* wire loads
-xcwxp xp vssa cparasitic c=15f $ folding node routing, estimate
-xcwxn xn vssa cparasitic c=15f $ folding node routing, estimate
-xcwop outp vssa cparasitic c=20f $ output routing to sampler and adc, estimate
-xcwon outn vssa cparasitic c=20f $ output routing to sampler and adc, estimate
 .ends ota

@@ -13,4 +13,6 @@ xbs ibias pd vbp vbpc vbn vbnc vcmi vdda vssa bias
 xcwsp sump vssa cparasitic c=10f $ summing node routing, estimate
 xcwsn sumn vssa cparasitic c=10f $ summing node routing, estimate
 xcwcl ctl vssa cparasitic c=5f $ ctl routing, estimate
+xcwop voutp vssa cparasitic c=20f $ output routing to sampler and adc, estimate
+xcwon voutn vssa cparasitic c=20f $ output routing to sampler and adc, estimate
 .ends wattsense

@@ -1,0 +1,589 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ROOT / "netlist"
+BUILD = ROOT / "build" / "layout"
+PCELLS = BUILD / "pcells"
+PICTURE = ROOT / "doc" / "core_layout.png"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+NWELL = (31, 0)
+MIM = (36, 0)
+PIN = 2
+TEXT = 25
+
+VIA = 0.19
+PAD = 0.29
+LINE = 0.29
+PITCH = 0.6
+TRACK_PITCH = 1.0
+UNIT_GAP = 0.6
+TIE_HEIGHT = 1.0
+WELL_MARGIN = 0.5
+WELL_CHANGE = 4.0
+CAP_GAP = 3.0
+MIN_STRAP_FINGER = 1.0
+
+# floorplans, bottom row first: a row is a tie ("ptap" or "ntap NET") or a list of instance
+# names. "dummy NET" is an unlisted device that copies its neighbour with every terminal on NET.
+FLOORPLANS = {
+    "boost_n": [
+        "ptap",
+        ["xm3a", "xm4a", "xmc1", "xmc3", "xmct", "xmc4", "xmc2", "xm4b", "xm3b"],
+        "ntap vdda",
+        ["xm6a", "xm5a", "xmd", "xmt", "xmdm", "xm5b", "xm6b"],
+        "ntap tail",
+        ["xm1", "xm2"],
+        ["xcon", "xcop"],
+    ],
+    "boost_p": [
+        "ptap",
+        ["xm6a", "xm5a", "xmd", "xm1", "xmt", "xm2", "xmdm", "xm5b", "xm6b"],
+        "ntap vdda",
+        ["xm3a", "xm4a", "xmct", "xm4b", "xm3b"],
+        "ntap ct",
+        ["xmc1", "xmc3", "xmc4", "xmc2"],
+    ],
+    "ota": [
+        "ntap tail",
+        ["dummy tail", "xm1a", "xm2a", "xm2b", "xm1b", "xm1c", "xm2c", "xm2d", "xm1d", "dummy tail"],
+        "ptap",
+        "sinks 0",
+        "sinks 1",
+        "ptap",
+        ["xm5p", "xm5n"],
+        "ntap vdda",
+        ["xm7p", "xm6p", "xm6n", "xm7n"],
+        "ntap vdda",
+        ["xmt"],
+    ],
+}
+
+# track and trunk order: one side of the circuit, the quiet nets, then the other side, so that
+# the two halves of a differential signal never run side by side
+NET_ORDER = {
+    "boost_n": "inp f1 outn dn senp vbp vdda tail pc pm ct vbpc vbnc vbn vssa senn dp outp f2 inn",
+    "boost_p": "inp f1 outn dn senp vbp vdda ct nm nc tail vbpc vbnc vbn vssa senn dp outp f2 inn",
+    "ota": "inp xn gnn outn gpn yn vbp vdda tail vbpc vbnc ctl vbn vssa yp gpp outp gnp xp inn",
+}
+
+# interdigitated pairs of the ota's folding sinks, split into units and laid in two rows
+SINKS = [("xm3p", "xm3n"), ("xm4p", "xm4n")]
+
+
+def fail(message):
+    sys.exit(f"layout/core.py: {message}")
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: list
+    w: float = 0.0
+    l: float = 0.0
+    ng: int = 1
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.lower())
+    if not match:
+        fail(f"cannot read the value {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_cell(cell):
+    path = NETLISTS / f"{cell}.spice"
+    ports, devices, inside = None, {}, False
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            device = Device(words[0], nets[-1], nets[:-1])
+            if device.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                device.w = number(params["w"]) * 1e6
+                device.l = number(params["l"]) * 1e6
+                device.ng = int(params.get("ng", "1"))
+            elif device.model == "cap_cmim":
+                device.w = number(params["w"]) * 1e6
+                device.l = number(params["l"]) * 1e6
+            else:
+                fail(f"{cell}: {device.name} is a {device.model}, which the floorplan cannot draw")
+            devices[device.name] = device
+    if ports is None:
+        fail(f"no subcircuit {cell} in {path}")
+    return ports, devices
+
+
+def check_devices(cell, devices):
+    planned = set()
+    for row in FLOORPLANS[cell]:
+        if isinstance(row, list):
+            planned.update(name for name in row if not name.startswith("dummy"))
+        elif row.startswith("sinks"):
+            planned.update(name for pair in SINKS for name in pair)
+    missing = sorted(set(devices) - planned)
+    gone = sorted(planned - set(devices))
+    if missing or gone:
+        fail(f"the device list of {cell} has changed (not in the floorplan: {missing or 'none'}, "
+             f"no longer in the netlist: {gone or 'none'}); update FLOORPLANS before drawing")
+    for device in devices.values():
+        if device.model == "cap_cmim":
+            continue
+        finger = device.w / device.ng
+        if abs(finger * 100 - round(finger * 100)) > 1e-6:
+            fail(f"{cell}: {device.name} has a finger of {finger:.4f} um, off the 10 nm grid")
+
+
+def unit_fingers(device, split=False):
+    if device.w / device.ng < MIN_STRAP_FINGER:
+        return 1
+    if split:
+        return 2 if device.ng % 4 == 0 else 1
+    return device.ng
+
+
+def pcell_key(kind, params):
+    text = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+    return f"{kind}_{text}".replace(".", "p")
+
+
+def microns(value):
+    return f"{round(value, 3):g}u"
+
+
+# pcell generation, run under the kit's klayout python
+
+def make_pcells(request_path):
+    sys.path.append(str(KIT / "python"))
+    sys.path.append(str(KIT / "python" / "pycell4klayout-api" / "source" / "python"))
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+    for key, (kind, params) in json.loads(Path(request_path).read_text()).items():
+        target = PCELLS / f"{key}.gds"
+        if target.exists():
+            continue
+        layout = db.Layout()
+        layout.technology_name = "sg13g2"
+        cell = layout.create_cell(kind, "SG13_dev", params)
+        if cell is None:
+            fail(f"SG13_dev gave no {kind} for {params}")
+        top = layout.create_cell(key)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+        top.flatten(True)
+        layout.write(str(target))
+
+
+def fetch_pcells(requests):
+    PCELLS.mkdir(parents=True, exist_ok=True)
+    todo = {key: value for key, value in requests.items() if not (PCELLS / f"{key}.gds").exists()}
+    if todo:
+        request_path = PCELLS / "request.json"
+        request_path.write_text(json.dumps(todo))
+        python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+        environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
+        subprocess.run([python, __file__, "--pcells", str(request_path)], check=True, env=environment)
+
+
+# drawing
+
+@dataclass
+class Column:
+    x: float
+    y: float
+    net: str
+    stack: tuple
+
+
+@dataclass
+class Unit:
+    key: str
+    width: float
+    bottom: float
+    top: float
+    shapes: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
+    well: str = None
+
+
+def box(layer, x0, y0, x1, y1):
+    return (layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+
+def square(layer, x, y, size):
+    return box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def rectangles(library_cell, layer):
+    found = []
+    for polygon in library_cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(set(found))
+
+
+def load_pcell(key):
+    import gdstk
+    library = gdstk.read_gds(str(PCELLS / f"{key}.gds"))
+    cell = next(cell for cell in library.cells if cell.name == key)
+    cell.remove(*cell.labels)
+    return cell
+
+
+def transistor(device, fingers, nets, pcells):
+    kind = "nmos" if device.model.endswith("nmos") else "pmos"
+    finger = device.w / device.ng
+    params = {"w": microns(finger * fingers), "l": microns(device.l), "ng": str(fingers)}
+    key = pcell_key(kind, params)
+    unit = Unit(key, 0, 0, 0, well=None)
+    unit.params = (kind, params)
+    if key not in pcells:
+        return unit
+    cell = pcells[key]
+    strips = sorted({(x0 + x1) / 2 for x0, y0, x1, y1 in rectangles(cell, METAL1)})
+    gates = sorted({(x0, x1) for x0, y0, x1, y1 in rectangles(cell, GATPOLY)})
+    if len(strips) != fingers + 1 or len(gates) != fingers:
+        fail(f"{key}: {len(strips)} strips and {len(gates)} gates for {fingers} fingers")
+    drain, gate, source = nets[0], nets[1], nets[2]
+    shapes = unit.shapes
+    height = round(finger, 3)
+
+    # source on even strips, drain on odd, straps over the active
+    if fingers == 1 and height < MIN_STRAP_FINGER:
+        levels = {source: height / 2, drain: height / 2}
+    else:
+        levels = {source: 0.25, drain: height - 0.25}
+    for parity, net in ((0, source), (1, drain)):
+        own = strips[parity::2]
+        level = levels[net]
+        for x in own:
+            shapes.append(square(METAL1, x, level, PAD))
+            shapes.append(square(VIA1, x, level, VIA))
+        if len(own) == 1:
+            shapes.append(box(METAL2, own[0] - PAD / 2, level - 0.25, own[0] + PAD / 2, level + 0.25))
+        else:
+            shapes.append(box(METAL2, own[0] - PAD / 2, level - LINE / 2, own[-1] + PAD / 2, level + LINE / 2))
+        unit.columns.append(Column(own[0], level, net, ("via2",)))
+
+    # gate bar above the active
+    bar_bottom = height + 0.18
+    left, right = gates[0][0], gates[-1][1]
+    count = max(1, int((right - left - 0.32) / 0.36 + 1e-6) + 1)
+    middle = snap((left + right) / 2)
+    start = middle - (count - 1) * 0.18
+    bar_left = min(left, start - 0.15)
+    bar_right = max(right, start + (count - 1) * 0.36 + 0.15)
+    shapes.append(box(GATPOLY, bar_left, bar_bottom, bar_right, bar_bottom + 0.32))
+    for x0, x1 in gates:
+        shapes.append(box(GATPOLY, x0, height, x1, bar_bottom))
+    for index in range(count):
+        shapes.append(square(CONT, start + index * 0.36, bar_bottom + 0.16, 0.16))
+    gate_x = strips[2] if fingers >= 2 else strips[1] + 0.64
+    metal_left = min(bar_left, gate_x - 0.25)
+    metal_right = max(bar_right, gate_x + 0.25)
+    shapes.append(box(METAL1, metal_left, bar_bottom + 0.03, metal_right, bar_bottom + 0.29))
+    gate_y = bar_bottom + 0.16
+    shapes.append(square(VIA1, gate_x, gate_y, VIA))
+    shapes.append(box(METAL2, gate_x - 0.25, gate_y - PAD / 2, gate_x + 0.25, gate_y + PAD / 2))
+    unit.columns.append(Column(gate_x, gate_y, gate, ("via2",)))
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    unit.width = max(x1, metal_right)
+    unit.bottom = min(y0, -0.31)
+    unit.top = bar_bottom + 0.32
+    unit.well = nets[3] if kind == "pmos" else None
+    return unit
+
+
+def tie(kind, width, net, pcells):
+    params = {"w": microns(width), "l": microns(TIE_HEIGHT)}
+    key = pcell_key(kind, params)
+    unit = Unit(key, width, 0, TIE_HEIGHT)
+    unit.params = (kind, params)
+    if key not in pcells:
+        return unit
+    x0, y0, x1, y1 = rectangles(pcells[key], METAL1)[0]
+    level = (y0 + y1) / 2
+    count = max(2, int(width / 8) + 1)
+    for index in range(count):
+        x = 0.4 + index * (width - 0.8) / (count - 1)
+        unit.shapes.append(square(VIA1, x, level, VIA))
+        unit.shapes.append(box(METAL2, x - 0.25, level - PAD / 2, x + 0.25, level + PAD / 2))
+        unit.columns.append(Column(x, level, net, ("via2",)))
+    unit.well = net if kind == "ntap1" else None
+    return unit
+
+
+def capacitor(device, pcells):
+    params = {"w": microns(device.w), "l": microns(device.l)}
+    key = pcell_key("cmim", params)
+    unit = Unit(key, 0, 0, 0)
+    unit.params = ("cmim", params)
+    if key not in pcells:
+        return unit
+    cell = pcells[key]
+    px0, py0, px1, py1 = rectangles(cell, METAL5)[0]
+    tx0, ty0, tx1, ty1 = rectangles(cell, TOPMETAL1)[0]
+    top, bottom = device.nets
+    shapes = unit.shapes
+
+    # top plate: a TopMetal1 tab out to a Metal5 island beside the bottom plate
+    island_x = px1 + 0.6 + 0.6
+    middle = (py0 + py1) / 2
+    shapes.append(box(METAL5, island_x - 0.6, middle - 1.2, island_x + 0.6, middle + 1.2))
+    shapes.append(square(TOPVIA1, island_x, middle + 0.5, 0.42))
+    shapes.append(box(TOPMETAL1, tx1 - 1.0, middle + 0.5 - 0.82, island_x + 0.82, middle + 0.5 + 0.82))
+    plate_x, plate_y = px0 + 0.3, py1 - 0.3
+    for x, y, net in ((island_x, middle - 0.6, top), (plate_x, plate_y, bottom)):
+        shapes.append(square(VIA4, x, y, VIA))
+        shapes.append(box(METAL4, x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25))
+        shapes.append(square(VIA3, x, y, VIA))
+        unit.columns.append(Column(x, y, net, ()))
+    unit.width = island_x + 0.6 + CAP_GAP - px0
+    unit.bottom, unit.top = py0, py1
+    unit.offset = -px0
+    return unit
+
+
+def sequence(first, second, count):
+    pattern = [first, second, second, first]
+    return [pattern[index % 4] for index in range(2 * count)]
+
+
+def plan_rows(cell, devices, pcells):
+    ports_rows = []
+    for entry in FLOORPLANS[cell]:
+        if isinstance(entry, str) and entry.startswith("sinks"):
+            index = int(entry.split()[1])
+            parts = []
+            for first, second in SINKS:
+                fingers = unit_fingers(devices[first], split=True)
+                count = devices[first].ng // fingers
+                if devices[second].ng // unit_fingers(devices[second], split=True) != count:
+                    fail(f"{first} and {second} split into different unit counts")
+                order = sequence(first, second, count)
+                half = order[:count]
+                if index == 1:
+                    half = [second if name == first else first for name in half]
+                parts.append(half)
+            outer, inner = parts
+            middle = len(outer) // 2
+            names = ["dummy vssa"] + outer[:middle] + inner + outer[middle:] + ["dummy vssa"]
+            ports_rows.append(("units", names, True))
+        elif isinstance(entry, str):
+            ports_rows.append(("tie", entry, False))
+        else:
+            ports_rows.append(("units", entry, False))
+
+    rows = []
+    for kind, entry, split in ports_rows:
+        if kind == "tie":
+            rows.append(("tie", entry))
+            continue
+        units = []
+        for position, name in enumerate(entry):
+            if name.startswith("dummy"):
+                neighbour = entry[position + 1] if position == 0 else entry[position - 1]
+                model = devices[neighbour]
+                net = name.split()[1]
+                fingers = unit_fingers(model, split)
+                units.append(transistor(model, fingers, [net, net, net, model.nets[3]], pcells))
+                continue
+            device = devices[name]
+            if device.model == "cap_cmim":
+                units.append(capacitor(device, pcells))
+                continue
+            fingers = unit_fingers(device, split)
+            repeat = 1 if split else device.ng // fingers
+            for _ in range(repeat):
+                units.append(transistor(device, fingers, device.nets, pcells))
+        rows.append(("units", units))
+    return rows
+
+
+def row_width(units):
+    return sum(unit.width for unit in units) + UNIT_GAP * (len(units) - 1)
+
+
+def load_all(wanted, pcells):
+    fetch_pcells(wanted)
+    for key in wanted:
+        if key not in pcells:
+            pcells[key] = load_pcell(key)
+
+
+def layout_cell(cell):
+    import gdstk
+
+    ports, devices = read_cell(cell)
+    check_devices(cell, devices)
+    pcells = {}
+    draft = plan_rows(cell, devices, pcells)
+    load_all({unit.key: unit.params for kind, units in draft if kind == "units" for unit in units}, pcells)
+    rows = plan_rows(cell, devices, pcells)
+    core_width = round(max(row_width(units) for kind, units in rows if kind == "units"), 2)
+
+    ties = {}
+    for index, (kind, entry) in enumerate(rows):
+        if kind == "tie":
+            words = entry.split()
+            name = "ptap1" if words[0] == "ptap" else "ntap1"
+            net = words[1] if len(words) > 1 else "vssa"
+            ties[index] = (name, net)
+    drafts = [tie(name, core_width, net, {}) for name, net in ties.values()]
+    load_all({unit.key: unit.params for unit in drafts}, pcells)
+    rows = [[tie(*ties[index][:1], core_width, ties[index][1], pcells)] if index in ties else entry
+            for index, (kind, entry) in enumerate(rows)]
+
+    order = NET_ORDER[cell].split()
+
+    def rank(net):
+        return (order.index(net), "") if net in order else (len(order), net)
+
+    top = gdstk.Cell(cell)
+    channels = []
+    wells = []
+    cursor = None
+    previous_well = None
+    for units in rows:
+        row_well = next((unit.well for unit in units if unit.well), None)
+        bottom = min(unit.bottom for unit in units)
+        if cursor is None:
+            y = snap(-bottom, 0.01)
+        else:
+            y = snap(cursor + (WELL_CHANGE if row_well != previous_well else 0.6) - bottom, 0.01)
+        width = row_width(units)
+        x = snap(-width / 2, 0.01)
+        left = x
+        columns = []
+        for unit in units:
+            origin_x = snap(x + getattr(unit, "offset", 0.0), 0.01)
+            top.add(gdstk.Reference(pcells[unit.key], (origin_x, y)))
+            for layer, x0, y0, x1, y1 in unit.shapes:
+                top.add(rectangle(layer, origin_x + x0, y + y0, origin_x + x1, y + y1))
+            for column in unit.columns:
+                columns.append(Column(snap(origin_x + column.x), snap(y + column.y), column.net, column.stack))
+            x = snap(x + unit.width + UNIT_GAP, 0.01)
+        row_top = y + max(unit.top for unit in units)
+        wells.append((row_well, left, y + bottom, left + width, row_top))
+        previous_well = row_well
+
+        # channel above the row, one Metal4 track per net
+        nets = sorted({column.net for column in columns}, key=rank)
+        channel_bottom = snap(row_top + 0.5, 0.01)
+        tracks = {net: channel_bottom + TRACK_PITCH * position for position, net in enumerate(nets)}
+        channels.append((tracks, columns))
+        cursor = channel_bottom + TRACK_PITCH * (len(nets) - 1) + 0.5
+
+    # trunks on Metal5 at the right for ports and for nets that leave their channel
+    seen = [net for tracks, columns in channels for net in tracks]
+    shared = sorted({net for net in seen if net in ports or seen.count(net) > 1} | set(ports), key=rank)
+    trunk_start = snap(core_width / 2 + 1.5, 0.01)
+    trunks = {net: trunk_start + TRACK_PITCH * position for position, net in enumerate(shared)}
+    spans = {}
+    for tracks, columns in channels:
+        for column in columns:
+            level = tracks[column.net]
+            if "via2" in column.stack:
+                top.add(rectangle(VIA2, *corners(column.x, column.y, VIA)))
+            top.add(rectangle(METAL3, column.x - LINE / 2, column.y - PAD / 2, column.x + LINE / 2, level + PAD / 2))
+            top.add(rectangle(VIA3, *corners(column.x, level, VIA)))
+        for net, level in tracks.items():
+            xs = [column.x for column in columns if column.net == net]
+            start, end = min(xs), max(xs + [min(xs) + 0.3])
+            if net not in trunks:
+                top.add(rectangle(METAL4, start - PAD / 2, level - LINE / 2, end + PAD / 2, level + LINE / 2))
+                continue
+            top.add(rectangle(METAL4, start - PAD / 2, level - LINE / 2, trunks[net] + PAD / 2, level + LINE / 2))
+            top.add(rectangle(VIA4, *corners(trunks[net], level, VIA)))
+            low, high = spans.get(net, (level, level))
+            spans[net] = (min(low, level), max(high, level))
+
+    # a port that no device uses still gets its labelled stub
+    for net in ports:
+        spans.setdefault(net, (cursor - 1.0, cursor))
+    for net, (low, high) in spans.items():
+        x = trunks[net]
+        low, high = min(low, high - 0.4), high
+        top.add(rectangle(METAL5, x - LINE / 2, low - PAD / 2, x + LINE / 2, high + PAD / 2))
+        if net in ports:
+            top.add(rectangle((METAL5[0], PIN), x - LINE / 2, low - PAD / 2, x + LINE / 2, high + PAD / 2))
+            top.add(gdstk.Label(net, (snap(x), snap((low + high) / 2)), layer=METAL5[0], texttype=TEXT))
+
+    # wells, one rectangle per run of rows on the same well net
+    merged = []
+    for net, x0, y0, x1, y1 in wells:
+        if net and merged and merged[-1][0] == net:
+            last = merged[-1]
+            merged[-1] = (net, min(last[1], x0), last[2], max(last[3], x1), y1)
+        else:
+            merged.append((net, x0, y0, x1, y1))
+    for net, x0, y0, x1, y1 in merged:
+        if net:
+            top.add(rectangle(NWELL, x0 - WELL_MARGIN, y0 - WELL_MARGIN, x1 + WELL_MARGIN, y1 + WELL_MARGIN))
+
+    top.flatten()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(BUILD / f"{cell}.gds"))
+
+
+def rectangle(layer, x0, y0, x1, y1):
+    import gdstk
+    return gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1])
+
+
+def corners(x, y, size):
+    return x - size / 2, y - size / 2, x + size / 2, y + size / 2
+
+
+def main():
+    if len(sys.argv) > 2 and sys.argv[1] == "--pcells":
+        make_pcells(sys.argv[2])
+        return
+    cells = sys.argv[1:] or list(FLOORPLANS)
+    for cell in cells:
+        if cell not in FLOORPLANS:
+            fail(f"no floorplan for {cell}")
+        layout_cell(cell)
+        print(f"{cell}: {BUILD / (cell + '.gds')}")
+
+
+if __name__ == "__main__":
+    main()
