@@ -172,6 +172,10 @@ def unit_fingers(device, split=False):
     return device.ng
 
 
+def kit_python():
+    return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
 def pcell_key(kind, params):
     text = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
     return f"{kind}_{text}".replace(".", "p")
@@ -204,15 +208,41 @@ def make_pcells(request_path):
         layout.write(str(target))
 
 
+def make_picture():
+    import klayout.db as db
+    import klayout.lay as lay
+
+    layout = db.Layout()
+    top = layout.create_cell("core")
+    x = 0
+    for name in FLOORPLANS:
+        source = db.Layout()
+        source.read(str(BUILD / f"{name}.gds"))
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.top_cell())
+        box = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
+        x += box.width() + 10000
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.show_layout(layout, False)
+    view.active_cellview_index = index
+    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(PICTURE), 1400, 560)
+
+
 def fetch_pcells(requests):
     PCELLS.mkdir(parents=True, exist_ok=True)
     todo = {key: value for key, value in requests.items() if not (PCELLS / f"{key}.gds").exists()}
     if todo:
         request_path = PCELLS / "request.json"
         request_path.write_text(json.dumps(todo))
-        python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
         environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
-        subprocess.run([python, __file__, "--pcells", str(request_path)], check=True, env=environment)
+        subprocess.run([kit_python(), __file__, "--pcells", str(request_path)], check=True, env=environment)
 
 
 # drawing
@@ -577,12 +607,18 @@ def main():
     if len(sys.argv) > 2 and sys.argv[1] == "--pcells":
         make_pcells(sys.argv[2])
         return
+    if len(sys.argv) > 1 and sys.argv[1] == "--picture":
+        make_picture()
+        return
     cells = sys.argv[1:] or list(FLOORPLANS)
     for cell in cells:
         if cell not in FLOORPLANS:
             fail(f"no floorplan for {cell}")
         layout_cell(cell)
         print(f"{cell}: {BUILD / (cell + '.gds')}")
+    if not sys.argv[1:]:
+        subprocess.run([kit_python(), __file__, "--picture"], check=True, env=dict(os.environ, KLAYOUT_PATH=str(KIT)))
+        print(f"picture: {PICTURE}")
 
 
 if __name__ == "__main__":
