@@ -79,12 +79,13 @@ FLOORPLANS = {
     ],
 }
 
-# track and trunk order: one side of the circuit, the quiet nets, then the other side, so that
-# the two halves of a differential signal never run side by side
+# track order in every channel: one half of the circuit, the quiet nets, then the other half, so
+# that the two sides of a differential signal never run side by side. Trunks of the nets before
+# the bar stand at the left of the core, the others at its right, which mirrors the wiring.
 NET_ORDER = {
-    "boost_n": "inp f1 outn dn senp vbp vdda tail pc pm ct vbpc vbnc vbn vssa senn dp outp f2 inn",
-    "boost_p": "inp f1 outn dn senp vbp vdda ct nm nc tail vbpc vbnc vbn vssa senn dp outp f2 inn",
-    "ota": "inp xn gnn outn gpn yn vbp vdda tail vbpc vbnc ctl vbn vssa yp gpp outp gnp xp inn",
+    "boost_n": "inp f1 outn dn senp vbp vdda tail pc | pm ct vbpc vbnc vbn vssa senn dp outp f2 inn",
+    "boost_p": "inp f1 outn dn senp vbp vdda ct nm | nc tail vbpc vbnc vbn vssa senn dp outp f2 inn",
+    "ota": "inn xp gnp outp gpp yp vbp vdda tail vbpc | vbnc ctl vbn vssa yn gpn outn gnn xn inp",
 }
 
 # interdigitated pairs of the ota's folding sinks, split into units and laid in two rows
@@ -500,7 +501,8 @@ def layout_cell(cell):
     rows = [[tie(*ties[index][:1], core_width, ties[index][1], pcells)] if index in ties else entry
             for index, (kind, entry) in enumerate(rows)]
 
-    order = NET_ORDER[cell].split()
+    left_side, right_side = (part.split() for part in NET_ORDER[cell].split("|"))
+    order = left_side + right_side
 
     def rank(net):
         return (order.index(net), "") if net in order else (len(order), net)
@@ -543,8 +545,11 @@ def layout_cell(cell):
     # trunks on Metal5 at the right for ports and for nets that leave their channel
     seen = [net for tracks, columns in channels for net in tracks]
     shared = sorted({net for net in seen if net in ports or seen.count(net) > 1} | set(ports), key=rank)
-    trunk_start = snap(core_width / 2 + 1.5, 0.01)
-    trunks = {net: trunk_start + TRACK_PITCH * position for position, net in enumerate(shared)}
+    edge = snap(core_width / 2 + 1.5, 0.01)
+    left = [net for net in shared if net in left_side]
+    right = [net for net in shared if net not in left_side]
+    trunks = {net: -edge - TRACK_PITCH * (len(left) - 1 - position) for position, net in enumerate(left)}
+    trunks.update({net: edge + TRACK_PITCH * position for position, net in enumerate(right)})
     spans = {}
     for tracks, columns in channels:
         for column in columns:
@@ -559,7 +564,8 @@ def layout_cell(cell):
             if net not in trunks:
                 top.add(rectangle(METAL4, start - PAD / 2, level - LINE / 2, end + PAD / 2, level + LINE / 2))
                 continue
-            top.add(rectangle(METAL4, start - PAD / 2, level - LINE / 2, trunks[net] + PAD / 2, level + LINE / 2))
+            start, end = min(start, trunks[net]), max(end, trunks[net])
+            top.add(rectangle(METAL4, start - PAD / 2, level - LINE / 2, end + PAD / 2, level + LINE / 2))
             top.add(rectangle(VIA4, *corners(trunks[net], level, VIA)))
             low, high = spans.get(net, (level, level))
             spans[net] = (min(low, level), max(high, level))

@@ -33,10 +33,10 @@ start of phi1, and both plates are then reset to vcm.
 
 ## Results
 
-Figures from the schematic of every block (no block is drawn yet), from the CI run of
-2026-12-25 (`signoff run signoff/wattsense.toml`, called by `make test`), which gave the same
-figures as the single-bench runs `signoff sim signoff/wattsense.toml BENCH --corner CORNER` of
-the same circuit. Corners: tt, ss_hot, ff_cold and ss_cold of the specification. Mismatch rows
+Figures from the schematic of every block, made before the OTA core was drawn, from the CI
+run of 2026-12-25 (`signoff run signoff/wattsense.toml`, called by `make test`), which gave the
+same figures as the single-bench runs `signoff sim signoff/wattsense.toml BENCH --corner CORNER`
+of the same circuit. Corners: tt, ss_hot, ff_cold and ss_cold of the specification. Mismatch rows
 use the kit's fixed seeds. A row that is not met, or not built, stands in `signoff/pending`.
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
@@ -79,8 +79,8 @@ Open, and on `signoff/pending` with their figures: the noise row at ss_hot, wher
 charge term and the amplify-phase term of the folded cascode together exceed the budget; the
 folding sinks' 30 mV saturation margin at ss_hot (they sit 2.8 mV inside triode there, and the
 DC gain still reads 82.9 dB); and the output common mode of the first sample under mismatch.
-Not built yet: the control logic `ctrl` with its flow, the real-number model, the drawn OTA core
-with its layout-rule measurement, and the four planted faults.
+Not built yet: the control logic `ctrl` with its flow, the real-number model, the layout-rule
+measurement of the drawn OTA core, and the four planted faults.
 
 ## Budget
 
@@ -169,18 +169,83 @@ When it is, it will run on phi1 as its clock, change `zero` only on the fall of 
 `valid` and a calibration flag for each ADC sample, delayed to match it, so that a sample and
 its flags always describe the same input.
 
+## Layout
+
+The OTA core is drawn by `layout/core.py` as three leaf cells, `ota`, `boost_n` and `boost_p`,
+written to `build/layout/{cell}.gds`. Every transistor, tie and MIM capacitor is a PCell of the
+PDK's SG13_dev library, made one at a time through the KLayout Python module of `$PYTHON_EXE`,
+and the cells and their wiring are drawn with gdstk. W, L and ng are read from
+`netlist/{cell}.spice` each time the script runs, and every device is placed by its drawn
+extent, so a resized device flows through. The floorplan names every instance, so the script
+stops with the instance names when a cell gains or loses a device.
+
+Each cell is a stack of device rows:
+
+- NMOS rows sit over a ptap row, so every N+ area lies well within the 20 um of LU.b.
+- PMOS rows sit over a 1 um wide ntap row inside their own NWell, which is vdda or, where the
+  netlist ties the body to the source node, that node (tail of both input pairs, ct of the
+  boost_p common-mode pair).
+- The OTA input pair is one row of its 8 instances in the netlist order (abba on each side)
+  with a dummy at each end, tied to tail.
+- The folding sinks xm3p and xm3n and their CMFB part xm4p and xm4n are split into units (2
+  fingers for xm3, 1 for xm4) and interdigitated over two rows, the second the mirror of the
+  first, with dummies tied to vssa at the row ends.
+- The PMOS sources and cascodes share one row in mirror order (xm7p xm6p xm6n xm7n), and so do
+  the NMOS cascodes (xm5p xm5n). The boosters follow the same rule for their two halves.
+
+Sources and drains are strapped on Metal2 over the active, and a poly bar with contacts joins
+the gates above it. Metal3 drops lead from each terminal to a channel above its row, where each
+net has one Metal4 track, and Metal5 trunks at the sides of the cell join the channels. Every
+port is labelled on its trunk. The tracks of one half of the circuit, the quiet nets and the
+other half follow each other in that order, so the two sides of a differential signal never run
+side by side, and the trunks of the two halves stand on opposite sides of the cell.
+
+`make layout` (that is, `python3 layout/core.py`) writes the GDS files and the picture
+`doc/core_layout.png`. `python3 layout/core.py ota` remakes one cell without the picture. The
+PCells are kept in `build/layout/pcells`, and GDS files are never committed.
+
+![The drawn core: boost_n, boost_p and ota from left to right](doc/core_layout.png)
+
+`signoff run signoff/core.toml` checks the three cells: DRC in the PDK's KLayout deck, LVS by
+Magic and netgen, extraction, and one row on each block alone at the tt, ss_hot and ff_cold
+corners of the specification. The benches feed each block from the bias block. A booster's
+inputs sit at the level that the bias replicates for its folding or source nodes, and the OTA
+bench holds its cascode gates at vbnc and vbpc and its output common mode with ideal sources
+that only a bench may use. The limits of these rows are the project's own. The run gave:
+
+| Cell | Area (um2) | Extracted wiring (fF) | Row | Limit | tt | Worst |
+|---|---|---|---|---|---|---|
+| boost_n | 3714.5 | 138.2 | boost_n_gain, open-loop DC gain | at least 40 dB | 46.2 dB | 43.4 dB (ss_hot) |
+| boost_p | 2797.0 | 118.4 | boost_p_gain, open-loop DC gain | at least 40 dB | 48.3 dB | 44.0 dB (ss_hot) |
+| ota | 9124.7 | 415.6 | ota_gain, open-loop DC gain with held cascode gates | at least 40 dB | 47.0 dB | 43.4 dB (ss_hot) |
+
+DRC is clean and LVS matches for all three cells. The OTA netlist no longer carries wire-load
+estimates, because extraction now gives those capacitances. The 20 fF output routing estimate
+of each side lies outside the core, so it moved to `netlist/wattsense.spice` (and to the copy
+of the top level in `benches/amplify.inc`).
+
+`signoff/wattsense.toml` gives the three cells a layout key, so the benches of the models
+configuration simulate the extracted core. `signoff sim signoff/wattsense.toml pm_diff --corner
+tt` gave 89.7 deg at 39.4 MHz with the core extracted and the other blocks as schematics,
+against 90.1 deg at 39.6 MHz on the schematic of every block (the same run with `--schematic`). The offset, settling and ota_ac benches probe OTA
+devices by name (`@n.xdut.xota.xm1a...` in `benches/offset.sp`, `benches/settling.inc` and
+`benches/headroom.ngs`), and the extracted netlist renumbers its devices, so those runs end in
+ngspice errors. Their rows stand on `signoff/pending`. No other bench of the models
+configuration has been run on the extracted core.
+
 ## Running
 
 The project needs `signoff`, the machine's sign-off command, and ngspice 45 with the IHP
-SG13G2 PDK under `PDK_ROOT`, plus Python 3 with NumPy and Matplotlib (installed by the commands
-below). `signoff` judges every row of the specification. Its last line is the verdict, and only
+SG13G2 PDK under `PDK_ROOT`, Python 3 with NumPy, Matplotlib and gdstk (installed by the
+commands below), and the KLayout Python module in `$PYTHON_EXE` for the PDK's PCells. `signoff` judges every row of the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, so a run currently ends in
 SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
 | `make main` | the 100-cycle staircase at typical, printing each cycle's input, sample and error, and writing `build/staircase_tt.png` |
-| `make test` | rebuilds the gm/ID tables, runs the Python tests, runs `signoff run` on each configuration in `signoff/` and prints the pending list |
+| `make layout` | draws the OTA core into `build/layout/` and its picture into `doc/core_layout.png` |
+| `make test` | rebuilds the gm/ID tables, runs the Python tests, draws the OTA core, runs `signoff run` on each configuration in `signoff/` and prints the pending list |
 
 Both install the Python packages they use with pip. On a machine without make or git, `.ci/run`
 installs them with apt-get before it calls `make test`.
