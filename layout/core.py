@@ -13,7 +13,6 @@ PCELLS = BUILD / "pcells"
 PICTURE = ROOT / "doc" / "core_layout.png"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -28,16 +27,15 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
-MIM = (36, 0)
 PIN = 2
 TEXT = 25
 
 VIA = 0.19
 PAD = 0.29
 LINE = 0.29
-PITCH = 0.6
 TRACK_PITCH = 1.0
 UNIT_GAP = 0.6
+# ties are 1 um across, which keeps the ntap's buried layer legal (NBL.a)
 TIE_HEIGHT = 1.0
 WELL_MARGIN = 0.5
 WELL_CHANGE = 4.0
@@ -186,7 +184,7 @@ def microns(value):
     return f"{round(value, 3):g}u"
 
 
-# pcell generation, run under the kit's klayout python
+# pcells and picture, run under the kit's klayout python
 
 def make_pcells(request_path):
     sys.path.append(str(KIT / "python"))
@@ -265,6 +263,8 @@ class Unit:
     shapes: list = field(default_factory=list)
     columns: list = field(default_factory=list)
     well: str = None
+    params: tuple = None
+    offset: float = 0.0
 
 
 def box(layer, x0, y0, x1, y1):
@@ -292,6 +292,8 @@ def load_pcell(key):
     import gdstk
     library = gdstk.read_gds(str(PCELLS / f"{key}.gds"))
     cell = next(cell for cell in library.cells if cell.name == key)
+
+    # only the top cell's port labels may name nets
     cell.remove(*cell.labels)
     return cell
 
@@ -301,8 +303,7 @@ def transistor(device, fingers, nets, pcells):
     finger = device.w / device.ng
     params = {"w": microns(finger * fingers), "l": microns(device.l), "ng": str(fingers)}
     key = pcell_key(kind, params)
-    unit = Unit(key, 0, 0, 0, well=None)
-    unit.params = (kind, params)
+    unit = Unit(key, 0, 0, 0, params=(kind, params))
     if key not in pcells:
         return unit
     cell = pcells[key]
@@ -364,8 +365,7 @@ def transistor(device, fingers, nets, pcells):
 def tie(kind, width, net, pcells):
     params = {"w": microns(width), "l": microns(TIE_HEIGHT)}
     key = pcell_key(kind, params)
-    unit = Unit(key, width, 0, TIE_HEIGHT)
-    unit.params = (kind, params)
+    unit = Unit(key, width, 0, TIE_HEIGHT, params=(kind, params))
     if key not in pcells:
         return unit
     x0, y0, x1, y1 = rectangles(pcells[key], METAL1)[0]
@@ -383,8 +383,7 @@ def tie(kind, width, net, pcells):
 def capacitor(device, pcells):
     params = {"w": microns(device.w), "l": microns(device.l)}
     key = pcell_key("cmim", params)
-    unit = Unit(key, 0, 0, 0)
-    unit.params = ("cmim", params)
+    unit = Unit(key, 0, 0, 0, params=("cmim", params))
     if key not in pcells:
         return unit
     cell = pcells[key]
@@ -416,33 +415,34 @@ def sequence(first, second, count):
     return [pattern[index % 4] for index in range(2 * count)]
 
 
+def sink_row(devices, index):
+    parts = []
+    for first, second in SINKS:
+        fingers = unit_fingers(devices[first], split=True)
+        count = devices[first].ng // fingers
+        if devices[second].ng // unit_fingers(devices[second], split=True) != count:
+            fail(f"{first} and {second} split into different unit counts")
+        half = sequence(first, second, count)[:count]
+        if index == 1:
+            half = [second if name == first else first for name in half]
+        parts.append(half)
+    outer, inner = parts
+    middle = len(outer) // 2
+    return ["dummy vssa"] + outer[:middle] + inner + outer[middle:] + ["dummy vssa"]
+
+
 def plan_rows(cell, devices, pcells):
-    ports_rows = []
+    plan = []
     for entry in FLOORPLANS[cell]:
         if isinstance(entry, str) and entry.startswith("sinks"):
-            index = int(entry.split()[1])
-            parts = []
-            for first, second in SINKS:
-                fingers = unit_fingers(devices[first], split=True)
-                count = devices[first].ng // fingers
-                if devices[second].ng // unit_fingers(devices[second], split=True) != count:
-                    fail(f"{first} and {second} split into different unit counts")
-                order = sequence(first, second, count)
-                half = order[:count]
-                if index == 1:
-                    half = [second if name == first else first for name in half]
-                parts.append(half)
-            outer, inner = parts
-            middle = len(outer) // 2
-            names = ["dummy vssa"] + outer[:middle] + inner + outer[middle:] + ["dummy vssa"]
-            ports_rows.append(("units", names, True))
+            plan.append(("units", sink_row(devices, int(entry.split()[1])), True))
         elif isinstance(entry, str):
-            ports_rows.append(("tie", entry, False))
+            plan.append(("tie", entry, False))
         else:
-            ports_rows.append(("units", entry, False))
+            plan.append(("units", entry, False))
 
     rows = []
-    for kind, entry, split in ports_rows:
+    for kind, entry, split in plan:
         if kind == "tie":
             rows.append(("tie", entry))
             continue
@@ -498,7 +498,7 @@ def layout_cell(cell):
             ties[index] = (name, net)
     drafts = [tie(name, core_width, net, {}) for name, net in ties.values()]
     load_all({unit.key: unit.params for unit in drafts}, pcells)
-    rows = [[tie(*ties[index][:1], core_width, ties[index][1], pcells)] if index in ties else entry
+    rows = [[tie(ties[index][0], core_width, ties[index][1], pcells)] if index in ties else entry
             for index, (kind, entry) in enumerate(rows)]
 
     left_side, right_side = (part.split() for part in NET_ORDER[cell].split("|"))
@@ -524,7 +524,7 @@ def layout_cell(cell):
         left = x
         columns = []
         for unit in units:
-            origin_x = snap(x + getattr(unit, "offset", 0.0), 0.01)
+            origin_x = snap(x + unit.offset, 0.01)
             top.add(gdstk.Reference(pcells[unit.key], (origin_x, y)))
             for layer, x0, y0, x1, y1 in unit.shapes:
                 top.add(rectangle(layer, origin_x + x0, y + y0, origin_x + x1, y + y1))
@@ -542,7 +542,7 @@ def layout_cell(cell):
         channels.append((tracks, columns))
         cursor = channel_bottom + TRACK_PITCH * (len(nets) - 1) + 0.5
 
-    # trunks on Metal5 at the right for ports and for nets that leave their channel
+    # Metal5 trunks at both sides for ports and for nets that leave their channel
     seen = [net for tracks, columns in channels for net in tracks]
     shared = sorted({net for net in seen if net in ports or seen.count(net) > 1} | set(ports), key=rank)
     edge = snap(core_width / 2 + 1.5, 0.01)
