@@ -83,7 +83,7 @@ FLOORPLANS = {
 NET_ORDER = {
     "boost_n": "inp f1 outn dn senp vbp vdda tail pc | pm ct vbpc vbnc vbn vssa senn dp outp f2 inn",
     "boost_p": "inp f1 outn dn senp vbp vdda ct nm | nc tail vbpc vbnc vbn vssa senn dp outp f2 inn",
-    "ota": "inn xp gnp outp gpp yp vbp vdda tail vbpc | vbnc ctl vbn vssa yn gpn outn gnn xn inp",
+    "ota": "inn xp gnp outp gpp yp vbp vdda tail vbpc vbn | vbnc ctl vssa yn gpn outn gnn xn inp",
 }
 
 # interdigitated pairs of the ota's folding sinks, split into units and laid in two rows

@@ -217,7 +217,7 @@ that only a bench may use. The limits of these rows are the project's own. The r
 |---|---|---|---|---|---|---|
 | boost_n | 3714.5 | 138.2 | boost_n_gain, open-loop DC gain | at least 40 dB | 46.2 dB | 43.4 dB (ss_hot) |
 | boost_p | 2797.0 | 118.4 | boost_p_gain, open-loop DC gain | at least 40 dB | 48.3 dB | 44.0 dB (ss_hot) |
-| ota | 9124.7 | 415.6 | ota_gain, open-loop DC gain with held cascode gates | at least 40 dB | 47.0 dB | 43.4 dB (ss_hot) |
+| ota | 9124.7 | 415.9 | ota_gain, open-loop DC gain with held cascode gates | at least 40 dB | 47.0 dB | 43.4 dB (ss_hot) |
 
 DRC is clean and LVS matches for all three cells. The OTA netlist no longer carries wire-load
 estimates, because extraction now gives those capacitances. The 20 fF output routing estimate

@@ -24,15 +24,15 @@ next to the sinks. The same extraction of the final layout gives:
 
 | Net | Wiring (fF) |
 |---|---|
-| xp | 58.0 |
+| xp | 60.6 |
 | xn | 67.9 |
 | xp to xn | 1.4 |
-| outp | 27.3 |
-| outn | 31.3 |
+| outp | 27.5 |
+| outn | 31.1 |
 
 ## Status
 
-Fixed. The 10 fF difference between xp and xn remains because their neighbours in the sink
-channels differ (ctl beside xp, vssa beside xn). With the core extracted, `signoff sim
+Fixed. A 7 fF difference between xp and xn remains because their neighbours in the sink
+channels differ (vbn beside xp, vssa beside xn) and their trunks stand on opposite sides. With the core extracted, `signoff sim
 signoff/wattsense.toml pm_diff --corner tt` gave 89.7 deg at 39.4 MHz, against 90.1 deg at
 39.6 MHz on the schematic.
