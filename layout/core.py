@@ -573,7 +573,8 @@ def layout_cell(cell):
     # a port that no device uses still gets its labelled stub
     for net in ports:
         spans.setdefault(net, (cursor - 1.0, cursor))
-    for net, (low, high) in spans.items():
+    for net in ports + [net for net in spans if net not in ports]:
+        low, high = spans[net]
         x = trunks[net]
         low, high = min(low, high - 0.4), high
         top.add(rectangle(METAL5, x - LINE / 2, low - PAD / 2, x + LINE / 2, high + PAD / 2))
