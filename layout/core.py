@@ -41,6 +41,9 @@ WELL_MARGIN = 0.5
 WELL_CHANGE = 4.0
 CAP_GAP = 3.0
 MIN_STRAP_FINGER = 1.0
+# supply trunks are wide for their current, 0.255 um from the next trunk (Mn.e asks 0.24)
+SUPPLY = 1.2
+SUPPLIES = ("vdda", "vssa")
 
 # floorplans, bottom row first: a row is a tie ("ptap" or "ntap NET") or a list of instance
 # names. "dummy NET" is an unlisted device that copies its neighbour with every terminal on NET.
@@ -577,9 +580,10 @@ def layout_cell(cell):
         low, high = spans[net]
         x = trunks[net]
         low, high = min(low, high - 0.4), high
-        top.add(rectangle(METAL5, x - LINE / 2, low - PAD / 2, x + LINE / 2, high + PAD / 2))
+        half = (SUPPLY if net in SUPPLIES else LINE) / 2
+        top.add(rectangle(METAL5, x - half, low - PAD / 2, x + half, high + PAD / 2))
         if net in ports:
-            top.add(rectangle((METAL5[0], PIN), x - LINE / 2, low - PAD / 2, x + LINE / 2, high + PAD / 2))
+            top.add(rectangle((METAL5[0], PIN), x - half, low - PAD / 2, x + half, high + PAD / 2))
             top.add(gdstk.Label(net, (snap(x), snap((low + high) / 2)), layer=METAL5[0], texttype=TEXT))
 
     # wells, one rectangle per run of rows on the same well net
