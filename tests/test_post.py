@@ -89,6 +89,9 @@ def test_startup_release_option(run_post, cases):
 def test_startup_never_wakes_fails(run_post, cases):
     assert_failed(run_post("startup", "--dir", cases / "startup_never"))
     assert_failed(run_post("startup", "--dir", cases / "startup_cm_stuck", "--against", "final"))
+    run = run_post("startup", "--dir", cases / "startup_never", "--against", "final")
+    assert_failed(run)
+    assert "-50.00 mV" in run.stderr
 
 
 def test_startup_against_final_value(run_post, cases):

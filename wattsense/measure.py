@@ -196,10 +196,15 @@ def minimum_over(t, v, intervals):
     return min(float(np.min(_segment(t, v, start, stop)[1])) for start, stop in intervals)
 
 
-def wake_cycles(vin, samples, ocm, gain=GAIN, tolerance=1.8e-3, cm_tolerance=20e-3, against="input"):
+def wake_cycles(vin, samples, ocm, gain=GAIN, tolerance=1.8e-3, cm_tolerance=20e-3, against="input",
+                offset_tolerance=24e-3):
     """First cycle from which every output sample is within tolerance of gain x input
     (against="final": of the run's last sample, for a constant input with its offset)
-    and its output common mode within cm_tolerance of the reference."""
+    and its output common mode within cm_tolerance of the reference.
+
+    A circuit that never wakes gives the same wrong sample every cycle, so against="final"
+    also asks the last sample to lie within offset_tolerance of gain x input (24 mV is 4 x the
+    6 mV offset that the zero-current calibration removes)."""
     vin = np.asarray(vin, dtype=float)
     samples = np.asarray(samples, dtype=float)
     ocm = np.asarray(ocm, dtype=float)
@@ -208,6 +213,10 @@ def wake_cycles(vin, samples, ocm, gain=GAIN, tolerance=1.8e-3, cm_tolerance=20e
     if against == "final":
         if np.ptp(vin) > 0:
             raise MeasurementError("the input moves, so the last sample is no final value")
+        if abs(samples[-1] - gain * vin[-1]) > offset_tolerance:
+            raise MeasurementError(
+                f"no wake-up: the last sample is {(samples[-1] - gain * vin[-1]) * 1e3:+.2f} mV "
+                f"from {gain:g} x input, beyond {offset_tolerance * 1e3:g} mV")
         target = np.full(len(samples), samples[-1])
     elif against == "input":
         target = gain * vin
