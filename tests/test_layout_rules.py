@@ -302,3 +302,23 @@ def test_layers_and_rules_come_from_the_kit():
             key = "Mn_" + key.split("_")[1]
         assert (rule.space, rule.width, rule.run) == (
             values[key], values[f"{key}_w"], values[f"{key}_cr"]), rule.name
+
+
+# the run's netlist
+
+@pytest.mark.parametrize("subcircuits, good", [(["case"], True), (["CASE"], True),
+                                               (["case", "other"], False), ([], False)])
+def test_netlist_cells_must_be_measured(run_rules, tmp_path, subcircuits, good):
+    cases.reach_case(tmp_path / "reach.gds", 19.9)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in subcircuits))
+    run = run_rules("--netlist", netlist, tmp_path / "reach.gds")
+    if good:
+        assert_measured(run)
+    else:
+        assert_failed(run)
+
+
+def test_missing_netlist_fails(run_rules, tmp_path):
+    cases.reach_case(tmp_path / "reach.gds", 19.9)
+    assert_failed(run_rules("--netlist", tmp_path / "absent.spice", tmp_path / "reach.gds"))

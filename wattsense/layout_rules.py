@@ -13,6 +13,7 @@ below the rule's space.
 """
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -331,11 +332,31 @@ def measure(paths):
     return lines, figures
 
 
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def check_netlist(paths, netlist):
+    """Every subcircuit of the run's netlist must be one of the top cells measured."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasurementError(f"{netlist}: no such netlist")
+    defined = {name.lower() for name in SUBCIRCUIT.findall(netlist.read_text(errors="replace"))}
+    if not defined:
+        raise MeasurementError(f"{netlist}: no subcircuit")
+    measured = {cell.label.split(":", 1)[1].lower() for path in paths for cell in read_cells(path)}
+    missing = sorted(defined - measured)
+    if missing:
+        raise MeasurementError(f"{netlist} simulates {', '.join(missing)}, which no file given here holds")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wattsense.layout_rules")
     parser.add_argument("gds", nargs="+", help="GDS files of the drawn cells")
+    parser.add_argument("--netlist", help="the run's netlist, which must hold every measured cell")
     options = parser.parse_args(argv)
     try:
+        if options.netlist is not None:
+            check_netlist(options.gds, options.netlist)
         lines, figures = measure(options.gds)
     except MeasurementError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
