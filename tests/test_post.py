@@ -66,6 +66,19 @@ def test_settling_cascode_only_with_column(run_post, cases):
     assert run.figures["min_cascode_ua"] == pytest.approx(expected, rel=0.01)
 
 
+@pytest.mark.parametrize("name", ["settling_fall_short", "settling_rise_short"])
+def test_settling_step_error_takes_worse_step(run_post, cases, name):
+    run = run_post("settling", "--dir", cases / name, "--step-mv", 75)
+    assert run.returncode == 0, run.stderr
+    assert run.figures["step_error_pct"] == pytest.approx((0.2790 / 0.3 - 1) * 100, abs=0.01)
+    assert "step_error_pct" not in run_post("settling", "--dir", cases / name).figures
+
+
+def test_settling_step_error_needs_a_step(run_post, cases):
+    # steps near 300 mV fall short of half the 800 mV that a 200 mV input would give
+    assert_failed(run_post("settling", "--dir", cases / "settling_fall_short", "--step-mv", 200))
+
+
 def test_settling_truncated_fails(run_post, cases):
     assert_failed(run_post("settling", "--dir", cases / "settling_truncated"))
 

@@ -187,6 +187,16 @@ def settling_time(t, phi2, v, tolerance=0.3e-3, window=20e-9, minimum_intervals=
     return results
 
 
+def step_error(intervals, expected):
+    """Worst settled step in % against its expected size, over the amplify phases that hold a
+    step (a final value beyond half the expected size, either sign), picked by magnitude."""
+    steps = [interval.final for interval in intervals if abs(interval.final) > expected / 2]
+    if not steps:
+        raise MeasurementError(f"no amplify phase settles beyond {expected / 2 * 1e3:g} mV")
+    errors = [(abs(final) / expected - 1) * 100 for final in steps]
+    return max(errors, key=abs)
+
+
 def minimum_over(t, v, intervals):
     """Minimum of v over a list of (start, stop) intervals."""
     t = np.asarray(t, dtype=float)

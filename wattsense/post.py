@@ -71,6 +71,10 @@ def settling(folder, options):
              f"settled after {interval.t_settle * 1e9:.3f} ns"
              for number, interval in enumerate(intervals)]
     figures = [("t_settle_ns", max(interval.t_settle for interval in intervals) * 1e9)]
+    if options.step_mv is not None:
+        error = measure.step_error(intervals, 4 * options.step_mv * 1e-3)
+        lines.append(f"worst settled step against 4 x {options.step_mv:g} mV: {error:+.4f} %")
+        figures.append(("step_error_pct", error))
     if "icas" in data:
         spans = [(interval.rise, interval.fall) for interval in intervals]
         figures.append(("min_cascode_ua", measure.minimum_over(t, data["icas"], spans) * 1e6))
@@ -162,6 +166,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--release-ns", type=float, default=2000.0,
                         help="startup: time after which the first phi1 rise starts cycle 0")
+    parser.add_argument("--step-mv", type=float,
+                        help="settling: the input step, for the settled value of each step")
     parser.add_argument("--against", choices=["input", "final"], default="input",
                         help="startup: judge each sample against 4 x input or the last sample")
     options = parser.parse_args(argv)

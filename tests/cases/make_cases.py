@@ -33,6 +33,9 @@ CASCODE_DIP = 38e-6
 CASCODE_OUTSIDE = 5e-6
 INJECTION = -2e-3
 
+# settled steps (rise, fall) in V against 4 x 75 mV
+STEP_CASES = {"settling_fall_short": (0.2994, 0.2790), "settling_rise_short": (0.2790, 0.2994)}
+
 # startup
 RELEASE_CYCLES = 20
 STARTUP_INPUT = 37.5e-3
@@ -207,6 +210,24 @@ def settling_expected(rise_tau, fall_tau, tolerance=0.3e-3):
                fall_tau * math.log((held + INJECTION) / tolerance))
 
 
+def step_run(rise_final, fall_final, tau=3.0):
+    """Two amplify phases settling to +rise_final and -fall_final, the output reset between."""
+    (first_rise, second_rise), (first_fall, second_fall) = (
+        SETTLING_EDGES["phi2_rise"], SETTLING_EDGES["phi2_fall"])
+    time = np.arange(0, 1000.0 + 1e-9, 0.2)
+    phi2 = np.interp(time, [first_rise - 0.1, first_rise + 0.1, first_fall - 0.1, first_fall + 0.1,
+                            second_rise - 0.1, second_rise + 0.1, second_fall - 0.1,
+                            second_fall + 0.1],
+                     [0, VDD, VDD, 0, 0, VDD, VDD, 0])
+    vadc = np.zeros_like(time)
+    for start, stop, final in ((first_rise, first_fall, rise_final), (second_rise, second_fall, -fall_final)):
+        inside = (time >= start) & (time <= stop)
+        vadc[inside] = final * (1 - np.exp(-(time[inside] - start) / tau))
+        after = (time > stop) & (time < stop + 50)
+        vadc[after] = final * (1 - math.exp(-(stop - start) / tau))
+    return [time * NS, phi2, vadc]
+
+
 # loop gain
 
 def two_pole_loop(frequency, dc=LOOP_DC, poles=LOOP_POLES):
@@ -336,6 +357,9 @@ def main():
           settling_run(*SETTLING_FALL_FAST, cascode=True))
     write("settling_truncated/settling.txt", ["time", "phi2", "vadc"],
           settling_run(*SETTLING_RISE_FAST, end=900.0))
+
+    for name, finals in STEP_CASES.items():
+        write(f"{name}/settling.txt", ["time", "phi2", "vadc"], step_run(*finals))
 
     write("startup_wakes/startup.txt", CYCLE_NAMES, startup_run())
     write("startup_never/startup.txt", CYCLE_NAMES, startup_run(wakes=False))
