@@ -12,7 +12,8 @@ vpd pds 0 0
 vpre pres 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 
 .save v(voutp) v(voutn) v(vcm) v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
-.tran 0.1n 330n
+* 0.5 ns step limit for run time, the held samples are read between edges
+.tran 0.5n 330n
 
 .control
 run

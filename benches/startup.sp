@@ -13,7 +13,8 @@ vpre pres 0 pwl(0 {vdd} 2600n {vdd} 2600.2n 0)
 
 .save v(phi1) v(phi2) v(srcp) v(srcn) v(voutp) v(voutn) v(vcm)
 + v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
-.tran 0.1n 5502n
+* 0.5 ns step limit for run time, the held samples are read between edges
+.tran 0.5n 5502n
 
 .control
 run
