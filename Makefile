@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STAIRCASE_RUN := build/signoff/wattsense.sim.staircase/spec/staircase/tt
 
-.PHONY: setup tables headroom layout main test pytest signoff
+.PHONY: setup tables headroom layout main crossings test pytest signoff
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib pytest klayout gdstk
@@ -26,6 +26,13 @@ main: setup
 	cat $(STAIRCASE_RUN)/post.log
 	$(PYTHON) -m wattsense.plot staircase $(STAIRCASE_RUN) build/staircase_tt.png
 	@echo "plot: build/staircase_tt.png"
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := x_ff_hot_low,x_ss_cold_high,x_ss_bcs,x_ff_wcs,x_sf,x_fs
+CROSSING_BENCHES := ota_ac pm_boost_n pm_boost_p pm_cm settling startup
+JOBS ?= 3
+crossings: setup
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic -j $(JOBS) --out build/crossings
 
 pytest: tables headroom
 	$(PYTHON) -m pytest -q tests
