@@ -32,12 +32,13 @@ xs4p rp p2 ctl vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xs4n rn p2 ctl vssa sg13_lv_nmos w=1u l=0.13u ng=1
 
 * preset: ctl to vbn in phi1
-xg1n pb preset gx vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ nand of preset and p1
+xg1n pb preset gx vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ nand of preset and p1, for vh and the dummy
 xg2n gx p1 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xg1p pb preset vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xg2p pb p1 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xg3n pe pb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xg3p pe pb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
-xsp ctl pe vbn vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ one switch, so the fall of preset in phi2 leaves ctl alone
-xspd ctl pb ctl vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half-size dummy, takes back the charge xsp leaves on ctl
+xsp1 ctl preset pr vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ series pair, no gate needed
+xsp2 pr p1 vbn vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ gated by p1 itself, with no logic delay
+xspd ctl pb ctl vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half-size dummy, rises as the tie opens
 .ends cmfb

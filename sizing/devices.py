@@ -203,9 +203,10 @@ DEVICES = [
     dict(block="cmfb", name="xg2n", type="nmos", l=0.13, w=1.0, ng=1, reason="preset and p1 nand"),
     dict(block="cmfb", name="xg1p", type="pmos", l=0.13, w=1.0, ng=1, reason="preset and p1 nand"),
     dict(block="cmfb", name="xg2p", type="pmos", l=0.13, w=1.0, ng=1, reason="preset and p1 nand"),
-    dict(block="cmfb", name="xg3n", type="nmos", l=0.13, w=1.0, ng=1, reason="preset tie gate"),
-    dict(block="cmfb", name="xg3p", type="pmos", l=0.13, w=2.0, ng=1, reason="preset tie gate"),
-    dict(block="cmfb", name="xsp", type="nmos", l=0.13, w=1.0, ng=1, reason="preset tie, ctl to vbn"),
+    dict(block="cmfb", name="xg3n", type="nmos", l=0.13, w=1.0, ng=1, reason="vh tie gate"),
+    dict(block="cmfb", name="xg3p", type="pmos", l=0.13, w=2.0, ng=1, reason="vh tie gate"),
+    dict(block="cmfb", name="xsp1", type="nmos", l=0.13, w=1.0, ng=1, reason="preset series pair"),
+    dict(block="cmfb", name="xsp2", type="nmos", l=0.13, w=1.0, ng=1, reason="preset series pair"),
     dict(block="cmfb", name="xspd", type="nmos", l=0.13, w=0.5, ng=1, reason="preset tie dummy, half size"),
 
     # adc_load, ck and rst buffers
