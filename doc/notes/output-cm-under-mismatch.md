@@ -1,0 +1,129 @@
+# Output common mode under mismatch
+
+## Failure
+
+In the gain bench the output common mode of the first samples after a preset start sat far
+from vcm and recovered slowly. `signoff sim signoff/wattsense.toml gain --corner ff_cold
+--schematic --samples 12 -j 2` gave a first sample between -79.5 and +36.9 mV from vcm (sigma
+33.5 mV, seed 11 the lowest), and at seed 11 the third sample still read -47.7 mV. Over the 30
+seeds of the four corners the first sample spread from -79 to +71 mV. At 1.08 V this costs
+output swing in the first cycles.
+
+## How the cause was separated
+
+The runs named below are zero-input decks of 10 cycles built from the gain bench's own run deck
+and the schematic of every block. Each prints the output common mode at the end of every phi2
+(96.9 ns into the cycle) and ctl against vbn. They were run as `PDK=ihp-sg13g2 ngspice -b` with
+one thread and are not committed.
+
+The kit draws each device's mismatch in netlist order, and the cmfb is instantiated before the
+bias block. A cmfb with a different device count therefore gives the bias block, and so vbn,
+another draw under the same seed. To compare cmfb variants on one draw, the decks marked
+"reordered" instantiate the cmfb after the bias block. Their seed 11 is a different draw from
+seed 11 of the gain bench, and per-seed figures of the gain bench before and after a change of
+device count are not comparable either. Nominal runs (no mismatch) have no such effect.
+
+An attempt with charge-free switches in the cmfb could not be used for the same reason, since
+removing the transistors moved every later draw.
+
+## Cause
+
+Three effects add up. The figures below are from the runs in the tables.
+
+1. **The gate charge of the ctl island.** ctl drives the gates of xm4p and xm4n in the ota,
+   about 1.1 pF, against 2 (Cc + Cr) = 0.2 pF of sense and refresh capacitors. The preset ties
+   ctl to vbn, but under mismatch the loop needs ctl at vbn + d, where d is the mismatch of the
+   sinks and sources against the bias replica, referred to ctl (-14.5 mV in run r0_base). The
+   charge that moves the gates from vbn to vbn + d comes out of the sense capacitors, so the
+   first sample lies near d (1 + Cg / Ct), about 6.5 d. Run b_tie moved only the preset tie
+   level from vbn to vbn + 3.78 mV, the settled ctl of run a_base on the same draw, and the
+   first sample fell from +26.2 to +8.4 mV. Since the kit's mismatch sets d, this term cannot
+   be removed in the cmfb alone.
+2. **The refresh level of vcm.** In phi1 the output clamps return the ota's common-mode current
+   to the vcm pin, whose source has 1 kohm in the testbenches. The refresh capacitors took vcm
+   in that phase. In run d_c2p vcm read 0.680 V in phi1 and 0.660 V at the end of phi2, and the
+   loop settled 22 mV above vcm with ctl only 3.7 mV from vbn. At nominal ff_cold the old cmfb
+   settled 15.6 mV high with ctl 0.7 mV from vbn (run c_nom).
+3. **The slow recovery.** With Cr = Cc a wake-up error would halve each cycle, but the loop must
+   also move the gate charge on ctl as the output common mode changes, so the error fell by
+   about 0.7 a cycle (-68.7, -51.3, -36.4 mV in run r0_base).
+
+Charge from the NMOS switches at rp and ctl is not a significant part. Runs j_c4 (xs2 and xs4
+opened 0.1 ns after the vcm-side switches) and k_c5 (all on the same phases) agree within
+1.3 mV at every sample.
+
+The clamps also kick vcm at each fall of p1d. In run r0c vcm dipped from 0.662 to 0.182 V at
+348.2 ns and was back above 0.65 V 4 ns later. The refresh gate in the old cmfb saw part of this
+dip, and the voltage on Cr moved from -0.341 to -0.348 V across the edge.
+
+## Attempts
+
+Output common mode from vcm in mV at the first, second, fifth and tenth sample, ff_cold:
+
+| Run | Circuit | Draw | 1st | 2nd | 5th | 10th | ctl - vbn at the 10th (mV) |
+|---|---|---|---|---|---|---|---|
+| r0_base | cmfb as it was | seed 11 | -68.7 | -51.3 | -18.5 | -6.0 | -14.5 |
+| c_nom | cmfb as it was | nominal | +3.4 | +7.8 | +13.5 | +15.6 | -0.7 |
+| a_base | cmfb as it was | seed 11, reordered | +26.2 | +26.3 | +23.3 | +21.7 | +3.8 |
+| b_tie | preset tie level vbn + 3.78 mV | seed 11, reordered | +8.4 | +13.4 | +19.5 | +21.8 | +3.3 |
+| d_c2 | Cc 25 fF, Cr 75 fF, xs2 and xs4 on delayed phases, gated preset tie | seed 11, reordered | +13.6 | +15.2 | +21.2 | +22.1 | +3.7 |
+| g_c3 | d_c2 with Cr refreshed from a vcm level held from phi2 | seed 11, reordered | -22.9 | -17.8 | -1.3 | +1.2 | +4.9 |
+| j_c4 | g_c3 with the held level tied to vcm under preset | seed 11, reordered | +14.5 | +8.1 | +1.9 | +1.3 | +4.9 |
+| k_c5 | j_c4 without the delayed phases | seed 11, reordered | +15.8 | +8.9 | +2.0 | +1.2 | +4.7 |
+| n_c5nom_ff | k_c5 | nominal | -6.9 | -6.5 | -4.1 | -3.7 | +0.3 |
+| o_c6nom_ff | k_c5 with the tie on the series pair gated by p1 (the fix) | nominal | +0.4 | +0.4 | -3.0 | -3.6 | +0.8 |
+
+The same at ss_cold, nominal:
+
+| Run | Circuit | 1st | 2nd | 5th | 10th | ctl - vbn at the 10th (mV) |
+|---|---|---|---|---|---|---|
+| e_c2nom_sscold | as d_c2 | +13.2 | +11.4 | +10.3 | +10.4 | +3.7 |
+| h_c3nom_sscold | as g_c3 | -146.1 | -100.8 | -6.2 | +3.3 | +3.6 |
+| i_c4nom_sscold | as j_c4 | +13.3 | +8.1 | +3.2 | +3.1 | +3.6 |
+| l_c5nom_sscold | as k_c5 | +13.9 | +8.6 | +3.1 | +2.8 | +3.5 |
+
+Run g_c3 shows that the held level must start at vcm, since it otherwise floats at power-up
+and the first refresh uses whatever it holds. Between n_c5nom_ff and o_c6nom_ff only the preset
+tie differs. A single switch on preset and p1 through a nand and an inverter left the first
+sample at -6.9 mV, while the series pair with p1 at the vbn side gave +0.4 mV. These runs do
+not separate the tie's later opening in the first from the charge that the preset switch
+leaves on ctl when preset falls in phi2.
+
+Earlier probes at seed 11, ff_cold, used the ota netlist with its former wire-load estimates
+(15 fF on each folding node, 20 fF on each output). Variants b and e resize xm4 in the ota and
+so draw the bias block differently.
+
+| Run | Circuit | 1st | 2nd | 5th | 10th | ctl - vbn at the 10th (mV) |
+|---|---|---|---|---|---|---|
+| s11 | cmfb as it was | -68.7 | -51.3 | -18.4 | -6.0 | -14.5 |
+| a | Cc = Cr = 100 fF | -51.8 | -41.0 | -19.2 | -10.4 | -14.0 |
+| b | xm4 at l = 0.75 um, half the width | +35.3 | +35.7 | +34.4 | +33.8 | +9.5 |
+| d | xs4p and xs4n at w = 0.15 um | -56.0 | -39.5 | -8.3 | +4.2 | -15.8 |
+| e | b and d together | +48.8 | +48.1 | +44.4 | +42.7 | +7.8 |
+
+At the tenth sample the output common mode of each lies 4 to 35 mV above ctl - vbn, an offset
+that these runs do not split between cause 2 and switch charge. Larger capacitors load the outputs, and the ota is outside the cmfb, so
+these were not taken further.
+
+## Fix
+
+The cmfb (`netlist/cmfb.spice`) keeps its ports and now works as follows:
+
+- A 0.6 pF capacitor holds vcm. It tracks the vcm pin through a transmission gate in phi2, when
+  no clamp current flows, and the refresh capacitors take their vcm level from it in phi1. It is
+  tied to vcm while preset and p1 are both high, so the first refresh uses vcm directly.
+- Cc is 25 fF and Cr is 75 fF, so each output still sees 100 fF in phi2 and the first-sample
+  term d (1 + Cg / Ct) is unchanged, while a wake-up error falls faster.
+- The preset still ties ctl to vbn in phi1 while preset is high, through the same series pair,
+  so the loop wakes with Cc at vcm - vbn. A half-size dummy on ctl turns on as the tie opens.
+
+The held level shares charge with the two refresh capacitors in each phi1, so the settled
+output common mode follows d by about 1 / (1 - 0.2) rather than by 1.
+
+## Status
+
+Open for the first sample. Its spread is set by d (1 + Cg / Ct), with Cg the gate load of the
+ota's xm4p and xm4n. A first sample within 20 mV for a d of 15 mV would need Cg / Ct near 0.3,
+that is about 3.7 pF of sense and refresh capacitance, which the settling row cannot carry.
+The remaining lever lies in the ota, a smaller gate load at ctl or a larger share of the sink
+under ctl (which makes d smaller), and is not taken here.
