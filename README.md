@@ -20,7 +20,7 @@ vinp -Rs-[TG p1d]-+ plp -Cs (4 units)-+ sump ---- in-          out+ -+- voutp -[
 vinn -Rs-[TG p1d]-+ pln -Cs (4 units)-+ sumn ---- in+          out- -+- voutn -[TG]-+ 0.5 pF -+ botn
                    Cf (1 unit) from each summing node to its output     track gates open at rst,
                    output reset to vcm and bridge in phi1 [p1d]        bottom plates open on ck
-  cmfb: Cc from each output to ctl, Cr refreshed in phi1 to vbn and to vcm held from phi2; preset ties ctl to vbn
+  cmfb: Cc from each output to ctl, Cr refreshed to vcm and vbn in phi1; preset ties ctl to vbn
   bias: ibias (10 uA) to vbp vbpc vbn vbnc vcmi, with start-up and power-down (pd)
   clkgen: phi1 and phi2 to p1e (early), p1d (late fall), p2 and their complements
 ```
@@ -158,7 +158,7 @@ the signoff configuration, and the top level `wattsense` is included by the test
 | ota | inp inn outp outn ctl vbp vbpc vbn vbnc xp xn yp yn gnp gnn gpp gpn vdda vssa | PMOS input pair of 4 instances a side in common-centroid order, folding sinks split into a fixed part (vbn) and a CMFB part (ctl), cascodes driven by the boosters |
 | boost_n | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | PMOS-input folded-cascode booster for the NMOS cascodes, common-mode loop against vbnc |
 | boost_p | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | NMOS-input folded-cascode booster for the PMOS cascodes, common-mode loop against vbpc |
-| cmfb | outp outn vcm vbn ctl preset p1 p1b p2 p2b vdda vssa | switched-capacitor CMFB, Cc = 25 fF, Cr = 75 fF, vcm held on 0.6 pF from phi2 for the refresh |
+| cmfb | outp outn vcm vbn ctl preset p1 p1b p2 p2b vdda vssa | switched-capacitor CMFB, Cc = Cr = 50 fF |
 | bias | ibias pd vbp vbpc vbn vbnc vcmi vdda vssa | wide-swing cascode bias, start-up, power-down clamps, vcmi replica |
 | clkgen | phi1 phi2 p1e p1eb p1d p1db p2 p2b vdda vssa | buffers, p1d delay, p2 gated by p1d |
 | adc_load | inp inn vcm ck rst vdda vssa | the ADC's sampling capacitors (2 units a side), bottom-plate switches on ck, track gates and reset on rst |
