@@ -23,15 +23,16 @@ another draw under the same seed. To compare cmfb variants on one draw, the deck
 seed 11 of the gain bench, and per-seed figures of the gain bench before and after a change of
 device count are not comparable either. Nominal runs (no mismatch) have no such effect.
 
-An attempt with charge-free switches in the cmfb could not be used for the same reason, since
-removing the transistors moved every later draw.
+A deck with charge-free switches in the cmfb (run r1_ideal) could not be used for the same
+reason, since removing the transistors moved every later draw.
 
 ## Cause
 
 Three effects add up. The figures below are from the runs in the tables.
 
 1. **The gate charge of the ctl island.** ctl drives the gates of xm4p and xm4n in the ota,
-   about 1.1 pF, against 2 (Cc + Cr) = 0.2 pF of sense and refresh capacitors. The preset ties
+   about 1.1 pF (from run r0_base, whose first sample of -68.7 mV came with ctl 10.3 mV below
+   vbn), against 2 (Cc + Cr) = 0.2 pF of sense and refresh capacitors. The preset ties
    ctl to vbn, but under mismatch the loop needs ctl at vbn + d, where d is the mismatch of the
    sinks and sources against the bias replica, referred to ctl (-14.5 mV in run r0_base). The
    charge that moves the gates from vbn to vbn + d comes out of the sense capacitors, so the
@@ -41,7 +42,7 @@ Three effects add up. The figures below are from the runs in the tables.
    be removed in the cmfb alone.
 2. **The refresh level of vcm.** In phi1 the output clamps return the ota's common-mode current
    to the vcm pin, whose source has 1 kohm in the testbenches. The refresh capacitors took vcm
-   in that phase. In run d_c2p vcm read 0.680 V in phi1 and 0.660 V at the end of phi2, and the
+   in that phase. In run d_c2p (the circuit of d_c2 with probes) vcm read 0.680 V in phi1 and 0.660 V at the end of phi2, and the
    loop settled 22 mV above vcm with ctl only 3.7 mV from vbn. At nominal ff_cold the old cmfb
    settled 15.6 mV high with ctl 0.7 mV from vbn (run c_nom).
 3. **The slow recovery.** With Cr = Cc a wake-up error would halve each cycle, but the loop must
@@ -49,7 +50,7 @@ Three effects add up. The figures below are from the runs in the tables.
    about 0.7 a cycle (-68.7, -51.3, -36.4 mV in run r0_base).
 
 Charge from the NMOS switches at rp and ctl is not a significant part. Runs j_c4 (xs2 and xs4
-opened 0.1 ns after the vcm-side switches) and k_c5 (all on the same phases) agree within
+opened about 0.1 ns after the vcm-side switches) and k_c5 (all on the same phases) agree within
 1.3 mV at every sample.
 
 The clamps also kick vcm at each fall of p1d. In run r0c vcm dipped from 0.662 to 0.182 V at
@@ -71,7 +72,8 @@ Output common mode from vcm in mV at the first, second, fifth and tenth sample, 
 | j_c4 | g_c3 with the held level tied to vcm under preset | seed 11, reordered | +14.5 | +8.1 | +1.9 | +1.3 | +4.9 |
 | k_c5 | j_c4 without the delayed phases | seed 11, reordered | +15.8 | +8.9 | +2.0 | +1.2 | +4.7 |
 | n_c5nom_ff | k_c5 | nominal | -6.9 | -6.5 | -4.1 | -3.7 | +0.3 |
-| o_c6nom_ff | k_c5 with the tie on the series pair gated by p1 (the fix) | nominal | +0.4 | +0.4 | -3.0 | -3.6 | +0.8 |
+| o_c6nom_ff | k_c5 with the tie on the series pair gated by p1 | nominal | +0.4 | +0.4 | -3.0 | -3.6 | +0.8 |
+| p_ratio | cmfb as it was with Cc 25 fF and Cr 75 fF | seed 11, reordered | +26.0 | +25.7 | +21.5 | +20.7 | +4.0 |
 
 The same at ss_cold, nominal:
 
@@ -102,28 +104,51 @@ so draw the bias block differently.
 | e | b and d together | +48.8 | +48.1 | +44.4 | +42.7 | +7.8 |
 
 At the tenth sample the output common mode of each lies 4 to 35 mV above ctl - vbn, an offset
-that these runs do not split between cause 2 and switch charge. Larger capacitors load the outputs, and the ota is outside the cmfb, so
-these were not taken further.
+that these runs do not split between cause 2 and switch charge. Larger capacitors load the
+outputs, and the ota is outside the cmfb, so these were not taken further.
 
-## Fix
+## Fix tried
 
-The cmfb (`netlist/cmfb.spice`) keeps its ports and now works as follows:
+The circuit of run o_c6nom_ff was taken through the signoff benches on the schematic:
 
-- A 0.6 pF capacitor holds vcm. It tracks the vcm pin through a transmission gate in phi2, when
-  no clamp current flows, and the refresh capacitors take their vcm level from it in phi1. It is
-  tied to vcm while preset and p1 are both high, so the first refresh uses vcm directly.
-- Cc is 25 fF and Cr is 75 fF, so each output still sees 100 fF in phi2 and the first-sample
-  term d (1 + Cg / Ct) is unchanged, while a wake-up error falls faster.
-- The preset still ties ctl to vbn in phi1 while preset is high, through the same series pair,
-  so the loop wakes with Cc at vcm - vbn. A half-size dummy on ctl turns on as the tie opens.
+- A 0.6 pF capacitor held vcm. It tracked the vcm pin through a transmission gate in phi2, when
+  no clamp current flows, and the refresh capacitors took their vcm level from it in phi1. It
+  was tied to vcm while preset and p1 were both high, so the first refresh used vcm directly.
+- Cc was 25 fF and Cr 75 fF, so each output still saw 100 fF in phi2.
+- The preset tie stayed on its series pair, and a half-size dummy on ctl turned on as it opened.
 
-The held level shares charge with the two refresh capacitors in each phi1, so the settled
-output common mode follows d by about 1 / (1 - 0.2) rather than by 1.
+| Run | Figure | Before | Tried |
+|---|---|---|---|
+| `signoff sim signoff/wattsense.toml gain --corner ff_cold --schematic --samples 12` | first sample from vcm | -79.5 to +36.9 mV, sigma 33.5 | -71.3 to +36.0 mV, sigma 28.8 |
+| same | third sample from vcm | -47.7 to +29.5 mV | -40.1 to +9.1 mV |
+| same | gain_error, 3 sigma | -0.277 % | -0.224 % |
+| `... gain --corner ss_cold --schematic --samples 12` | first sample from vcm | @BASE_SS@ | -51.4 to +61.7 mV, sigma 30.3 |
+| same | third sample from vcm | @BASE_SS3@ | -29.5 to +24.4 mV |
+| same | gain_error, 3 sigma | @BASE_SSG@ | -0.113 % |
+| `... settling --corner ss_hot --schematic` | t_settle_ns | 37.7 ns | 37.86 ns |
+| `... pm_cm --corner tt --schematic` | pm_deg | 98.0 deg | 96.58 deg |
+| `... startup_mismatch --corner ff_cold --schematic --samples 3` | wake_cycles | met | seed 1 no wake-up, seeds 2 and 3 at 6 and 4 cycles |
+| `... startup_mismatch --corner ss_cold --schematic --samples 3` | wake_cycles | met | @SS_WAKE@ |
+
+The "before" figures of settling and pm_cm are those of the README. The per-seed figures before
+and after are different draws, as explained above.
+
+At ff_cold seed 1 of startup_mismatch the output common mode settled 27 mV below vcm, outside
+the 20 mV that the row allows, so the circuit was not kept and `netlist/cmfb.spice` is as it
+was. Without the vcm level of cause 2 the settled output common mode follows d, which under
+the kit's mismatch models sits mostly below zero at ff_cold. In the gain bench the fifth
+sample (the second at 75 mV) ranged from -27.0 to +0.4 mV over the 12 seeds. The old
+circuit's offset of about +16 mV at ff_cold happened to centre that spread. The held level also
+shares charge with the refresh capacitors in each phi1, which by calculation makes the settled
+error 1 / (1 - 0.2) = 1.25 times d.
 
 ## Status
 
-Open for the first sample. Its spread is set by d (1 + Cg / Ct), with Cg the gate load of the
-ota's xm4p and xm4n. A first sample within 20 mV for a d of 15 mV would need Cg / Ct near 0.3,
-that is about 3.7 pF of sense and refresh capacitance, which the settling row cannot carry.
-The remaining lever lies in the ota, a smaller gate load at ctl or a larger share of the sink
-under ctl (which makes d smaller), and is not taken here.
+Open. The offset from the vcm pin yields to the cmfb (run k_c5) and the recovery in part
+(runs k_c5 and p_ratio), but the first sample does not. Its spread is set by d (1 + Cg / Ct),
+with Cg the gate load of the ota's xm4p and xm4n. A first sample within 20 mV for a d of 15 mV would need
+Cg / Ct near 0.3, that is about 3.7 pF of sense and refresh capacitance, which the settling
+row cannot carry. Removing the vcm offset also needs d itself to be centred and smaller,
+because the offset now hides a d that is mostly negative at ff_cold. Both levers lie outside
+the cmfb: a smaller gate load at ctl or a larger share of the sink under ctl in the ota, and
+the match of the bias replica that sets vbn.
