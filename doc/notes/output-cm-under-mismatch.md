@@ -121,10 +121,12 @@ The circuit of run o_c6nom_ff was taken through the signoff benches on the schem
 |---|---|---|---|
 | `signoff sim signoff/wattsense.toml gain --corner ff_cold --schematic --samples 12` | first sample from vcm | -79.5 to +36.9 mV, sigma 33.5 | -71.3 to +36.0 mV, sigma 28.8 |
 | same | third sample from vcm | -47.7 to +29.5 mV | -40.1 to +9.1 mV |
+| same | fifth sample from vcm (the second at 75 mV) | -27.0 to +27.2 mV | -27.0 to +0.4 mV |
 | same | gain_error, 3 sigma | -0.277 % | -0.224 % |
-| `... gain --corner ss_cold --schematic --samples 12` | first sample from vcm | @BASE_SS@ | -51.4 to +61.7 mV, sigma 30.3 |
-| same | third sample from vcm | @BASE_SS3@ | -29.5 to +24.4 mV |
-| same | gain_error, 3 sigma | @BASE_SSG@ | -0.113 % |
+| `... gain --corner ss_cold --schematic --samples 12` | first sample from vcm | -59.9 to +64.5 mV, sigma 34.9 | -51.4 to +61.7 mV, sigma 30.3 |
+| same | third sample from vcm | -40.9 to +42.9 mV | -29.5 to +24.4 mV |
+| same | fifth sample from vcm (the second at 75 mV) | -24.9 to +31.4 mV | -16.4 to +12.0 mV |
+| same | gain_error, 3 sigma | -0.119 % | -0.113 % |
 | `... settling --corner ss_hot --schematic` | t_settle_ns | 37.7 ns | 37.86 ns |
 | `... pm_cm --corner tt --schematic` | pm_deg | 98.0 deg | 96.58 deg |
 | `... startup_mismatch --corner ff_cold --schematic --samples 3` | wake_cycles | met | seed 1 no wake-up, seeds 2 and 3 at 6 and 4 cycles |
@@ -136,11 +138,12 @@ and after are different draws, as explained above.
 At ff_cold seed 1 of startup_mismatch the output common mode settled 27 mV below vcm, outside
 the 20 mV that the row allows, so the circuit was not kept and `netlist/cmfb.spice` is as it
 was. Without the vcm level of cause 2 the settled output common mode follows d, which under
-the kit's mismatch models sits mostly below zero at ff_cold. In the gain bench the fifth
-sample (the second at 75 mV) ranged from -27.0 to +0.4 mV over the 12 seeds. The old
-circuit's offset of about +16 mV at ff_cold happened to centre that spread. The held level also
-shares charge with the refresh capacitors in each phi1, which by calculation makes the settled
-error 1 / (1 - 0.2) = 1.25 times d.
+the kit's mismatch models sits mostly below zero at ff_cold, where the fifth sample of the gain
+bench ranged from -27.0 to +0.4 mV over the 12 seeds. The old circuit's offset of about +16 mV
+at ff_cold happened to centre that spread. At ss_cold the same change narrowed the fifth
+sample from -24.9 to +31.4 mV down to -16.4 to +12.0 mV. The held level also shares charge
+with the refresh capacitors in each phi1, which by calculation makes the settled error
+1 / (1 - 0.2) = 1.25 times d.
 
 ## Status
 
