@@ -129,15 +129,16 @@ The circuit of run o_c6nom_ff was taken through the signoff benches on the schem
 | same | gain_error, 3 sigma | -0.119 % | -0.113 % |
 | `... settling --corner ss_hot --schematic` | t_settle_ns | 37.7 ns | 37.86 ns |
 | `... pm_cm --corner tt --schematic` | pm_deg | 98.0 deg | 96.58 deg |
-| `... startup_mismatch --corner ff_cold --schematic --samples 3` | wake_cycles | met | seed 1 no wake-up, seeds 2 and 3 at 6 and 4 cycles |
-| `... startup_mismatch --corner ss_cold --schematic --samples 3` | wake_cycles | met | @SS_WAKE@ |
+| `... startup_mismatch --corner ff_cold --schematic --samples 3` | wake_cycles | 4 to 5 cycles | seed 1 no wake-up, seeds 2 and 3 at 6 and 4 cycles |
+| `... startup_mismatch --corner ss_cold --schematic --samples 3` | wake_cycles | not run here | 5 to 7 cycles |
 
-The "before" figures of settling and pm_cm are those of the README. The per-seed figures before
-and after are different draws, as explained above.
+The "before" figures of settling and pm_cm are those of the README, and the others come from
+the same commands on the cmfb as it was. The per-seed figures before and after are different
+draws, as explained above.
 
-At ff_cold seed 1 of startup_mismatch the output common mode settled 27 mV below vcm, outside
-the 20 mV that the row allows, so the circuit was not kept and `netlist/cmfb.spice` is as it
-was. Without the vcm level of cause 2 the settled output common mode follows d, which under
+At ff_cold seed 1 of startup_mismatch the output common mode settled 27.0 mV below vcm, outside
+the 20 mV that the row allows, where the old circuit settled 1.4 mV above it. The circuit was
+therefore not kept, and `netlist/cmfb.spice` is as it was. Without the vcm level of cause 2 the settled output common mode follows d, which under
 the kit's mismatch models sits mostly below zero at ff_cold, where the fifth sample of the gain
 bench ranged from -27.0 to +0.4 mV over the 12 seeds. The old circuit's offset of about +16 mV
 at ff_cold happened to centre that spread. At ss_cold the same change narrowed the fifth
