@@ -8,9 +8,9 @@ vlkp oinp sumn 0
 vlkn oinn sump 0
 
 * summing-node charge over cs, each side: (cs (vsum - vplate) + cf (vsum - vout) + cin vsum) / cs
-* with cs 1 pf, cf 0.25 pf and cin 0.28 pf (pair gates and routing); noiseless, so it only reads the network
-bqp qp 0 v = v(sump) - v(plp) + 0.25 * (v(sump) - v(voutp)) + 0.28 * v(sump)
-bqn qn 0 v = v(sumn) - v(pln) + 0.25 * (v(sumn) - v(voutn)) + 0.28 * v(sumn)
+* with cs 1 pf, cf 0.25 pf and cin 0.2 pf (pair gates and routing); noiseless, so it only reads the network
+bqp qp 0 v = v(sump) - v(plp) + 0.25 * (v(sump) - v(voutp)) + 0.2 * v(sump)
+bqn qn 0 v = v(sumn) - v(pln) + 0.25 * (v(sumn) - v(voutn)) + 0.2 * v(sumn)
 
 
 .control

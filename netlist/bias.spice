@@ -12,7 +12,7 @@ xrf ibias vbn vssa rhigh w=0.5u l=7u $ about 20 kohm into the sink gates, filter
 
 * vbnc: cascode replica over 0.19 v
 xmn4 vbnc vbnc nb2 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ main cascode density
-xrn nb2 vssa vssa rppd w=0.5u l=38u $ 19.4 kohm, sets the folding node, flat over temperature
+xrn nb2 vssa vssa rppd w=0.5u l=36u $ 18.4 kohm, sets the folding node, flat over temperature
 xmp5 vbnc vbpc pb5 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ 10 ua into the vbnc branch
 xmp6 pb5 vbp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ main source density
 
@@ -23,14 +23,14 @@ xmn5 vbp vbnc nb5 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
 xmn6 nb5 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
 
 * vbpc: 0.19 v over a cascode replica
-xrp vdda pb3 vssa rppd w=0.5u l=34u $ 17.4 kohm, sets the pmos source node
+xrp vdda pb3 vssa rppd w=0.5u l=34.5u $ 17.6 kohm, sets the pmos source node
 xmp4 vbpc vbpc pb3 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ main cascode density
 xmn7 vbpc vbnc nb7 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
 xmn8 nb7 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
 
 * vcmi: tail headroom across a resistor, then an input pair replica
-xrc vdda sr vssa rppd w=0.5u l=38u $ 19.4 kohm, 0.19 v for the tail at 10 ua
-xmp9 sr vcmi vcmi sr sg13_lv_pmos w=10u l=0.26u ng=1 $ input pair density
+xrc vdda sr vssa rppd w=0.5u l=40u $ 20.4 kohm, 0.2 v for the tail at 10 ua
+xmp9 sr vcmi vcmi sr sg13_lv_pmos w=4.64u l=0.18u ng=1 $ input pair length and density
 xmn9 vcmi vbnc nb9 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
 xmn10 nb9 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
 xcd vcmi vssa cap_cmim w=25.8u l=25.8u $ 1 pf, holds vcmi while the summing nodes switch

@@ -1,86 +1,52 @@
 .subckt sampler vinp vinn plp pln sump sumn voutp voutn vcm vcmi p1e p1eb p1d p1db p2 p2b vdda vssa
 
 * input gates
-* pmos carries the 0.7 v common mode, ron 390 ohm at ss_cold, vin 0.66 v
-xinpp plp p1db vinp vdda sg13_lv_pmos w=48u l=0.13u ng=6
-* nmos half for symmetry only, off above 0.6 v at 1.08 v
-xinpn plp p1d vinp vssa sg13_lv_nmos w=8u l=0.13u ng=1
-* same as xinpp
-xinnp pln p1db vinn vdda sg13_lv_pmos w=48u l=0.13u ng=6
-* same as xinpn
-xinnn pln p1d vinn vssa sg13_lv_nmos w=8u l=0.13u ng=1
+xinpp plp p1db vinp vdda sg13_lv_pmos w=48u l=0.13u ng=6 $ pmos carries the 0.7 v common mode, ron 390 ohm at ss_cold, vin 0.66 v
+xinpn plp p1d vinp vssa sg13_lv_nmos w=8u l=0.13u ng=1 $ nmos half for symmetry only, off above 0.6 v at 1.08 v
+xinnp pln p1db vinn vdda sg13_lv_pmos w=48u l=0.13u ng=6 $ same as xinpp
+xinnn pln p1d vinn vssa sg13_lv_nmos w=8u l=0.13u ng=1 $ same as xinpn
 
 * plate short
-* ron 780 ohm at ss_cold, vcore 0.7 v
-xshp plp p2b pln vdda sg13_lv_pmos w=16u l=0.13u ng=2
-* minimum partner for the pmos
-xshn plp p2 pln vssa sg13_lv_nmos w=2u l=0.13u ng=1
+xshp plp p2b pln vdda sg13_lv_pmos w=32u l=0.13u ng=4 $ ron 390 ohm at ss_cold, vcore 0.7 v; its noise is input-referred directly
+xshn plp p2 pln vssa sg13_lv_nmos w=16u l=0.13u ng=2 $ half the pmos width, so that the edge charge of the pair largely cancels
 
 * sampling capacitors, 4 units a side
-* plus plate on the summing node for its smaller parasitic
-xcsp1 sump plp cap_cmim w=12.9u l=12.9u
-* unit 2 of cs
-xcsp2 sump plp cap_cmim w=12.9u l=12.9u
-* unit 3 of cs
-xcsp3 sump plp cap_cmim w=12.9u l=12.9u
-* unit 4 of cs
-xcsp4 sump plp cap_cmim w=12.9u l=12.9u
-* unit 1 of cs
-xcsn1 sumn pln cap_cmim w=12.9u l=12.9u
-* unit 2 of cs
-xcsn2 sumn pln cap_cmim w=12.9u l=12.9u
-* unit 3 of cs
-xcsn3 sumn pln cap_cmim w=12.9u l=12.9u
-* unit 4 of cs
-xcsn4 sumn pln cap_cmim w=12.9u l=12.9u
+xcsp1 sump plp cap_cmim w=12.9u l=12.9u $ plus plate on the summing node for its smaller parasitic
+xcsp2 sump plp cap_cmim w=12.9u l=12.9u $ unit 2 of cs
+xcsp3 sump plp cap_cmim w=12.9u l=12.9u $ unit 3 of cs
+xcsp4 sump plp cap_cmim w=12.9u l=12.9u $ unit 4 of cs
+xcsn1 sumn pln cap_cmim w=12.9u l=12.9u $ unit 1 of cs
+xcsn2 sumn pln cap_cmim w=12.9u l=12.9u $ unit 2 of cs
+xcsn3 sumn pln cap_cmim w=12.9u l=12.9u $ unit 3 of cs
+xcsn4 sumn pln cap_cmim w=12.9u l=12.9u $ unit 4 of cs
 
 * feedback capacitors
-* one unit sets the gain of 4
-xcfp sump voutp cap_cmim w=12.9u l=12.9u
-* one unit sets the gain of 4
-xcfn sumn voutn cap_cmim w=12.9u l=12.9u
+xcfp sump voutp cap_cmim w=12.9u l=12.9u $ one unit sets the gain of 4
+xcfn sumn voutn cap_cmim w=12.9u l=12.9u $ one unit sets the gain of 4
 
 * summing node switches
-* ron 1 kohm at ss_cold, vgs 0.78 v, small for little charge
-xsp sump p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1
-* same as xsp
-xsn sumn p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1
+xsp sump p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ ron 1 kohm at ss_cold, vgs 0.78 v, small for little charge
+xsn sumn p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ same as xsp
 
 * output plate reset
-* nmos, 194 ohm at ss_cold with vgs 0.54 v, twice that when mismatch lifts the output cm 20 mv
-xrpn voutp p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20
-* pmos adds a third of the conductance at ss_hot
-xrpp voutp p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4
-* same as xrpn
-xrnn voutn p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20
-* same as xrpp
-xrnp voutn p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4
-* output bridge, 3.9 ms at ss_cold, counts twice in the differential half circuit:
-* gm ron 0.17 at ss_cold (0.25 worst seed) for half the load of a wider clamp
-xrb voutp p1d voutn vssa sg13_lv_nmos w=150u l=0.13u ng=15
+xrpn voutp p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20 $ nmos, 194 ohm at ss_cold with vgs 0.54 v, twice that when mismatch lifts the output cm 20 mv
+xrpp voutp p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 $ pmos adds a third of the conductance at ss_hot
+xrnn voutn p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20 $ same as xrpn
+xrnp voutn p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 $ same as xrpp
+xrb voutp p1d voutn vssa sg13_lv_nmos w=300u l=0.13u ng=30 $ output bridge, counts twice in the differential half circuit; twice the width for the larger pair gm
 
 * bottom plate estimates
-* 4 units of 166 um2 at 0.02 ff/um2 plus 2 ff of fringe each
-xbpp plp vssa cparasitic c=24f
-* same as xbpp
-xbpn pln vssa cparasitic c=24f
-* one unit, 3.3 ff of area plus 2 ff of fringe
-xbfp voutp vssa cparasitic c=6f
-* same as xbfp
-xbfn voutn vssa cparasitic c=6f
+xbpp plp vssa cparasitic c=24f $ 4 units of 166 um2 at 0.02 ff/um2 plus 2 ff of fringe each
+xbpn pln vssa cparasitic c=24f $ same as xbpp
+xbfp voutp vssa cparasitic c=6f $ one unit, 3.3 ff of area plus 2 ff of fringe
+xbfn voutn vssa cparasitic c=6f $ same as xbfp
 
 * wire estimates
-* 60 um of metal2 to the ota input at 0.15 ff/um
-xwsp sump vssa cparasitic c=10f
-* same as xwsp
-xwsn sumn vssa cparasitic c=10f
-* 100 um of metal2 to the input and short gates
-xwpp plp vssa cparasitic c=15f
-* same as xwpp
-xwpn pln vssa cparasitic c=15f
-* 150 um of metal3 to the ota output and the adc
-xwop voutp vssa cparasitic c=25f
-* same as xwop
-xwon voutn vssa cparasitic c=25f
+xwsp sump vssa cparasitic c=10f $ 60 um of metal2 to the ota input at 0.15 ff/um
+xwsn sumn vssa cparasitic c=10f $ same as xwsp
+xwpp plp vssa cparasitic c=15f $ 100 um of metal2 to the input and short gates
+xwpn pln vssa cparasitic c=15f $ same as xwpp
+xwop voutp vssa cparasitic c=25f $ 150 um of metal3 to the ota output and the adc
+xwon voutn vssa cparasitic c=25f $ same as xwop
 
 .ends sampler
