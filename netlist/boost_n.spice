@@ -4,7 +4,7 @@
 
 * input stage
 xmt tail vbp vdda vdda sg13_lv_pmos w=36u l=0.5u ng=4 $ 36 ua from the main source density
-xm1 f1 inp tail tail sg13_lv_pmos w=24u l=0.26u ng=4 $ 18 ua, gm/id 18.6, inputs sit near 0.24 v; the pair sets the booster noise seen at x
+xm1 f1 inp tail tail sg13_lv_pmos w=24u l=0.26u ng=4 $ 18 ua, gm/id 18.6, inputs near 0.24 v, sized for the booster noise seen at x
 xm2 f2 inn tail tail sg13_lv_pmos w=24u l=0.26u ng=4 $ 18 ua, gm/id 18.6
 
 * folding sinks and cascodes
@@ -29,6 +29,6 @@ xmd pc pc vdda vdda sg13_lv_pmos w=2.08u l=0.26u ng=1 $ 4 ua diode, loads are a 
 xmdm pm pm vdda vdda sg13_lv_pmos w=2.08u l=0.26u ng=1 $ matches the drains of the error pair
 
 * output load, halves both loop unity-gain frequencies
-xcop outp vssa cap_cmim w=9.66u l=9.66u $ 140 ff, holds the dm loop near 200 mhz with the doubled pair
+xcop outp vssa cap_cmim w=9.66u l=9.66u $ 140 ff, dm loop near 150 mhz with the larger pair
 xcon outn vssa cap_cmim w=9.66u l=9.66u $ 140 ff
 .ends boost_n

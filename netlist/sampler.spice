@@ -7,7 +7,7 @@ xinnp pln p1db vinn vdda sg13_lv_pmos w=48u l=0.13u ng=6 $ same as xinpp
 xinnn pln p1d vinn vssa sg13_lv_nmos w=8u l=0.13u ng=1 $ same as xinpn
 
 * plate short
-xshp plp p2b pln vdda sg13_lv_pmos w=32u l=0.13u ng=4 $ ron 390 ohm at ss_cold, vcore 0.7 v; its noise is input-referred directly
+xshp plp p2b pln vdda sg13_lv_pmos w=32u l=0.13u ng=4 $ ron 390 ohm at ss_cold and vcore 0.7 v, its noise adds directly at the input
 xshn plp p2 pln vssa sg13_lv_nmos w=16u l=0.13u ng=2 $ half the pmos width, so that the edge charge of the pair largely cancels
 
 * sampling capacitors, 4 units a side
@@ -33,7 +33,7 @@ xrpn voutp p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20 $ nmos, 194 ohm at ss_
 xrpp voutp p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 $ pmos adds a third of the conductance at ss_hot
 xrnn voutn p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20 $ same as xrpn
 xrnp voutn p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 $ same as xrpp
-xrb voutp p1d voutn vssa sg13_lv_nmos w=300u l=0.13u ng=30 $ output bridge, counts twice in the differential half circuit; twice the width for the larger pair gm
+xrb voutp p1d voutn vssa sg13_lv_nmos w=300u l=0.13u ng=30 $ output bridge, counts twice in the differential half circuit, doubled with the pair gm
 
 * bottom plate estimates
 xbpp plp vssa cparasitic c=24f $ 4 units of 166 um2 at 0.02 ff/um2 plus 2 ff of fringe each

@@ -37,53 +37,53 @@ def test_cap_ratio_sigma():
 
 
 def test_table_gm():
-    # tt, |vds| 0.3: pair gm/id 16.88 at 1.034 ua/um, sinks 12.76 at 1.905, sources 14.26 at 1.0
-    assert budget.GM["pair"] == pytest.approx(16.88 * 120e-6, rel=1e-3)
-    assert budget.GM["sink"] == pytest.approx(12.76 * 220e-6, rel=1e-3)
-    assert budget.GM["source"] == pytest.approx(14.26 * 100e-6, rel=1e-3)
-    assert DESIGN["gm_pair"] * DESIGN["ron_reset"] == pytest.approx(0.028, rel=1e-9)
+    # tt, |vds| 0.3: pair gm/id 14.71 at 2.155 ua/um, sinks 12.76 at 1.905, sources 14.26 at 1.0
+    assert budget.GM["pair"] == pytest.approx(14.71 * 250e-6, rel=1e-3)
+    assert budget.GM["sink"] == pytest.approx(12.76 * 390e-6, rel=1e-3)
+    assert budget.GM["source"] == pytest.approx(14.26 * 140e-6, rel=1e-3)
+    assert DESIGN["gm_pair"] * DESIGN["ron_reset"] == pytest.approx(0.0323, rel=1e-9)
 
 
 def test_offset_by_hand():
-    # pair 3.1/sqrt(30.16), sinks 5.5/sqrt(173.25) x 12.76 x 220 / (16.88 x 120),
-    # sources 3.1/sqrt(50) x 14.26 x 100 / (16.88 x 120), referral 1.53 + 0.028 / 4, plus 0.5 of injection
+    # pair 3.1/sqrt(20.88), sinks 5.5/sqrt(307.1) x 12.76 x 390 / (14.71 x 250),
+    # sources 3.1/sqrt(70) x 14.26 x 140 / (14.71 x 250), referral 1.45 + 0.0323 / 4, plus 0.5 of injection
     rows, total = budget.offset_rows(DESIGN)
     values = dict(rows)
-    assert values["input pair, 1 sigma"] == pytest.approx(0.5645e-3, rel=1e-3)
-    assert values["folding sinks by gm ratio, 1 sigma"] == pytest.approx(0.5791e-3, rel=1e-3)
-    assert values["sources by gm ratio, 1 sigma"] == pytest.approx(0.3086e-3, rel=1e-3)
-    assert budget.referral_factor(1.0e-12, 0.25e-12, 0.28e-12, 0.028) == pytest.approx(1.537, rel=1e-6)
-    assert total == pytest.approx(4.491e-3, rel=2e-3)
+    assert values["input pair, 1 sigma"] == pytest.approx(0.6784e-3, rel=1e-3)
+    assert values["folding sinks by gm ratio, 1 sigma"] == pytest.approx(0.4246e-3, rel=1e-3)
+    assert values["sources by gm ratio, 1 sigma"] == pytest.approx(0.2012e-3, rel=1e-3)
+    assert budget.referral_factor(1.0e-12, 0.25e-12, 0.2e-12, 0.0323) == pytest.approx(1.458075, rel=1e-6)
+    assert total == pytest.approx(4.110e-3, rel=2e-3)
 
 
 def test_settling_by_hand():
-    # f_cl 32.2 MHz, 6.908 / (2 pi f_cl) = 34.14 ns, plus 1 + 1 + 3 ns
+    # f_cl 33.0 MHz, 6.908 / (2 pi f_cl) = 33.32 ns, plus 1 + 1 + 3 ns
     rows, total = budget.settling_rows(DESIGN)
-    assert budget.linear_settling(32.2e6) == pytest.approx(34.14e-9, rel=1e-3)
-    assert total == pytest.approx(39.14e-9, rel=1e-3)
+    assert budget.linear_settling(33.0e6) == pytest.approx(33.32e-9, rel=1e-3)
+    assert total == pytest.approx(38.32e-9, rel=1e-3)
 
 
 def test_totals_against_limits():
     _, gain = budget.gain_rows(DESIGN)
     _, noise = budget.noise_rows(DESIGN)
-    # 1 / (13916 x 0.1634) = 0.0440 %, total 0.3777 %, sqrt(126.4^2 + 90^2 + 30^2 + 50^2) = 165.8 uV
-    assert gain == pytest.approx(0.3777e-2, rel=2e-3)
-    assert noise == pytest.approx(165.8e-6, rel=1e-3)
+    # 1 / (23281 x 0.1724) = 0.0249 %, total 0.3586 %, sqrt(123.0^2 + 90^2 + 30^2 + 50^2) = 163.2 uV
+    assert gain == pytest.approx(0.3586e-2, rel=2e-3)
+    assert noise == pytest.approx(163.2e-6, rel=1e-3)
     assert gain < budget.LIMITS["gain_error"]
     assert noise < budget.LIMITS["noise"]
 
 
 def test_overrun_is_printed():
     text = budget.report(dict(DESIGN, a0=1000.0))
-    assert "Over: finite gain, 1 / (A0 beta) is 0.612 % against its allocation of 0.1 %." in text
-    assert "Over: the total is 0.9457 % against the specification's limit of 0.5 %." in text
+    assert "Over: finite gain, 1 / (A0 beta) is 0.58 % against its allocation of 0.1 %." in text
+    assert "Over: the total is 0.9137 % against the specification's limit of 0.5 %." in text
     assert "Over: the total" not in budget.report()
 
 
 def test_factor_of_two_is_caught():
     doubled = dict(DESIGN, cs=2 * DESIGN["cs"])
-    assert budget.ktc_noise(doubled["cs"], doubled["cf"], doubled["cin"], 105) < 0.8 * 126.4e-6
-    assert budget.feedback_factor(doubled["cs"], doubled["cf"], doubled["cin"]) < 0.61 * 0.25 / 1.53
+    assert budget.ktc_noise(doubled["cs"], doubled["cf"], doubled["cin"], 105) < 0.8 * 123.0e-6
+    assert budget.feedback_factor(doubled["cs"], doubled["cf"], doubled["cin"]) < 0.61 * 0.25 / 1.45
     assert budget.linear_settling(2 * 38.0e6) == pytest.approx(28.93e-9 / 2, rel=1e-3)
 
 

@@ -8,9 +8,9 @@ SETTLE_TO = 1e-3
 
 # one side of the ota: type, w um, l um, id ua
 OTA_SIDE = dict(
-    pair=("pmos", 4 * 29.0, 0.26, 120.0),  # xm1a-d
-    sink=("nmos", 84.0 + 31.5, 1.5, 220.0),  # xm3p with its ctl part xm4p
-    source=("pmos", 100.0, 0.5, 100.0),  # xm7p
+    pair=("pmos", 4 * 29.0, 0.18, 250.0),  # xm1a-d
+    sink=("nmos", 152.25 + 52.5, 1.5, 390.0),  # xm3p with its ctl part xm4p
+    source=("pmos", 140.0, 0.5, 140.0),  # xm7p
 )
 
 
@@ -28,8 +28,9 @@ DESIGN = dict(
     # capacitors
     cs=1.0e-12,
     cf=0.25e-12,
-    cin=0.28e-12,  # pair cgg 257 ff from the tt table and 20 ff of routing, as in the noise deck
+    cin=0.20e-12,  # pair cgg with overlaps, 175 ff at tt in the noise deck's phi1 operating point, and 20 ff of routing
     load=0.5e-12,
+    load_ota=0.94e-12,  # xcdl between the outputs counts twice in the differential half circuit
     cap_unit=0.25e-12,
     cap_density=1.5e-15,
     cap_match=1.0e-2,
@@ -45,10 +46,10 @@ DESIGN = dict(
     avt_pmos=3.1e-3,
 
     # bench figures on the schematic
-    a0=10 ** (82.87 / 20),  # ota_ac at ss_hot, the worst corner
-    f_cl=32.2e6,  # pm_diff at ss_hot prints ugf_mhz, where the loop gain crosses unity
-    f_cl_tt=39.6e6,  # pm_diff at tt
-    ron_reset=0.028 / GM["pair"],  # offset at tt without mismatch prints gm_ron 0.028
+    a0=10 ** (87.34 / 20),  # ota_ac at ss_hot, the worst corner
+    f_cl=33.0e6,  # pm_diff at ss_hot prints ugf_mhz, where the loop gain crosses unity
+    f_cl_tt=40.5e6,  # pm_diff at tt
+    ron_reset=0.0323 / GM["pair"],  # offset at tt without mismatch prints gm_ron 0.0323
 
     # plan targets
     temp_noise=105.0,
@@ -201,7 +202,7 @@ def overruns(checks, scale, unit):
 
 def report(design=DESIGN):
     beta = feedback_factor(design["cs"], design["cf"], design["cin"])
-    load = amplify_load(design["cs"], design["cf"], design["cin"], design["load"])
+    load = amplify_load(design["cs"], design["cf"], design["cin"], design["load"] + design["load_ota"])
     first_order = ugf_estimate(design["gm_pair"], load)
     parts = [f"Feedback factor beta = {beta:.4f}, A0 = {design['a0']:.0f} ({20 * math.log10(design['a0']):.2f} dB) "
              f"at ss_hot. The differential loop crosses unity at {design['f_cl'] / 1e6:.1f} MHz at ss_hot and "

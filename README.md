@@ -92,18 +92,18 @@ and ADC lines are the plan's allocations, not measurements. The benches' figures
 results above; where a bench reads more than its allocation (noise at ss_hot), the row is open.
 
 <!-- budget start -->
-Feedback factor beta = 0.1634, A0 = 13916 (82.87 dB) at ss_hot. The differential loop crosses unity at 32.2 MHz at ss_hot and 39.6 MHz at tt, so the OTA unity-gain frequency f_cl / beta is 197 and 242 MHz. For comparison, gm / (2 pi C) of the input pair at tt into the 0.709 pF amplify-phase load is 455 MHz without wiring.
+Feedback factor beta = 0.1724, A0 = 23281 (87.34 dB) at ss_hot. The differential loop crosses unity at 33.0 MHz at ss_hot and 40.5 MHz at tt, so the OTA unity-gain frequency f_cl / beta is 191 and 235 MHz. For comparison, gm / (2 pi C) of the input pair at tt into the 1.647 pF amplify-phase load is 355 MHz without wiring.
 
 ### Gain error
 
 | contribution | value (%) | allocation (%) |
 |---|---|---|
-| finite gain, 1 / (A0 beta) | 0.044 | 0.10 |
+| finite gain, 1 / (A0 beta) | 0.025 | 0.10 |
 | Cs/Cf mismatch, 3 sigma | 0.184 | 0.18 |
 | incomplete settling | 0.050 | 0.05 |
 | OTA-side injection | 0.050 | 0.05 |
 | ADC sampling | 0.050 | 0.05 |
-| total | 0.378 | 0.43 |
+| total | 0.359 | 0.43 |
 | the specification's limit | 0.50 |  |
 
 Over: Cs/Cf mismatch, 3 sigma is 0.1837 % against its allocation of 0.18 %.
@@ -114,24 +114,24 @@ Cs/Cf: one unit of 166.7 um2 has sigma 0.0775 %. Cs of 4 units over Cf of 1 give
 
 | contribution | rms (uV) |
 |---|---|
-| summing-node kT/C at 105 C | 126.4 |
+| summing-node kT/C at 105 C | 123.0 |
 | OTA thermal, amplify phase | 90.0 |
-| output clamp, gm Ron = 0.028 | 30.0 |
+| output clamp, gm Ron = 0.032 | 30.0 |
 | input short and ADC switches | 50.0 |
-| total, root sum square | 165.8 |
+| total, root sum square | 163.2 |
 | the specification's limit | 170 |
 
 ### Offset at tt, input-referred
 
 | contribution | value (mV) |
 |---|---|
-| input pair, 1 sigma | 0.564 |
-| folding sinks by gm ratio, 1 sigma | 0.579 |
-| sources by gm ratio, 1 sigma | 0.309 |
-| OTA, 1 sigma | 0.865 |
-| 3 sigma x referral 1.537 | 3.991 |
+| input pair, 1 sigma | 0.678 |
+| folding sinks by gm ratio, 1 sigma | 0.425 |
+| sources by gm ratio, 1 sigma | 0.201 |
+| OTA, 1 sigma | 0.825 |
+| 3 sigma x referral 1.458 | 3.610 |
 | injection mismatch | 0.500 |
-| total, 3 sigma | 4.49 |
+| total, 3 sigma | 4.11 |
 | the specification's limit | 6 |
 
 ### Settling to 0.1 % at ss_hot
@@ -140,9 +140,9 @@ Cs/Cf: one unit of 166.7 um2 has sigma 0.0775 %. Cs of 4 units over Cf of 1 give
 |---|---|
 | clock path | 1.00 |
 | slewing | 1.00 |
-| linear, ln(1000) tau, f_cl = 32.2 MHz | 34.14 |
+| linear, ln(1000) tau, f_cl = 33.0 MHz | 33.32 |
 | doublet and ADC switch | 3.00 |
-| total | 39.14 |
+| total | 38.32 |
 | the specification's limit | 40 |
 <!-- budget end -->
 
