@@ -5,7 +5,7 @@
 xmt tail vbp vdda vdda sg13_lv_pmos w=500u l=0.5u ng=50 $ 500 ua, source density and finger, vsd set by the vcmi replica
 
 * input pair, abba order per side
-xm1a xn inp tail tail sg13_lv_pmos w=29u l=0.18u ng=4 $ 62.5 ua, gm/id 14.7, l 0.18 for a third less gate charge than 0.26 at more gm
+xm1a xn inp tail tail sg13_lv_pmos w=29u l=0.18u ng=4 $ 62.5 ua, gm/id 14.7, l 0.18 for a quarter less gate charge than 0.26 and more gm
 xm2a xp inn tail tail sg13_lv_pmos w=29u l=0.18u ng=4 $ gm/id 14.7
 xm2b xp inn tail tail sg13_lv_pmos w=29u l=0.18u ng=4 $ gm/id 14.7
 xm1b xn inp tail tail sg13_lv_pmos w=29u l=0.18u ng=4 $ gm/id 14.7
@@ -17,7 +17,7 @@ xm1d xn inp tail tail sg13_lv_pmos w=29u l=0.18u ng=4 $ gm/id 14.7
 * folding sinks, fixed part and cmfb part
 xm3p xp vbn vssa vssa sg13_lv_nmos w=152.25u l=1.5u ng=29 $ 290 ua, gm/id 13, 228 um2 for matching
 xm3n xn vbn vssa vssa sg13_lv_nmos w=152.25u l=1.5u ng=29 $ 290 ua, gm/id 13
-xm4p xp ctl vssa vssa sg13_lv_nmos w=52.5u l=1.5u ng=10 $ 100 ua at ctl = vbn, a quarter of the sink as before
+xm4p xp ctl vssa vssa sg13_lv_nmos w=52.5u l=1.5u ng=10 $ 100 ua at ctl = vbn, about a quarter of the sink
 xm4n xn ctl vssa vssa sg13_lv_nmos w=52.5u l=1.5u ng=10 $ 100 ua at ctl = vbn
 
 * nmos cascodes, gates from boost_n
