@@ -65,12 +65,18 @@ Cin = 0.2 pF in benches/noise.sp is the pair's gate capacitance with overlaps, 1
 tt in the phi1 operating point of the deck (`cgg + cgsol + cgdol` of xm1a to xm1d), plus the
 20 fF of summing-node routing in the netlists.
 
+With the bridge at 300 um, the offset bench at ss_cold gave gm Ron 0.434 on seed 9 and 4 of 30
+seeds above 0.3 (`signoff sim signoff/wattsense.toml offset --corner ss_cold --samples 30`).
+On that seed mismatch lifts the output common mode by 84 mV in phi1, and the NMOS reset gates
+lose most of their overdrive. Seed 9 alone, rerun with ngspice on the same deck, gave 0.318 with
+the PMOS reset gates at 120 um and the bridge at 400 um, and 0.272 with the bridge at 560 um.
+
 ## Fix
 
 The OTA runs its tail at 500 uA and its cascode branches at 140 uA, and its pair is 4 x 29 um at
 l 0.18 um, which gives more gm for a quarter less gate charge than 0.26 um. A cap_cmim of 0.47 pF between
-the outputs sets the noise bandwidth in the differential mode only. The output bridge is twice
-as wide, so that gm Ron stays within 0.3 with the larger pair gm. boost_n's pair carries 18 uA a
+the outputs sets the noise bandwidth in the differential mode only. The output bridge is 600 um,
+4 times its first width, so that gm Ron stays within 0.3 with the larger pair gm. boost_n's pair carries 18 uA a
 side. The plate short is 32 um PMOS with 16 um NMOS. Supply power at tt is 1.195 mW
 (`signoff sim signoff/wattsense.toml power --corner tt`).
 
