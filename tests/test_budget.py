@@ -57,10 +57,10 @@ def test_offset_by_hand():
 
 
 def test_settling_by_hand():
-    # f_cl 33.0 MHz, 6.908 / (2 pi f_cl) = 33.32 ns, plus 1 + 1 + 3 ns
+    # f_cl 32.9 MHz, 6.908 / (2 pi f_cl) = 33.42 ns, plus 1 + 1 + 3 ns
     rows, total = budget.settling_rows(DESIGN)
-    assert budget.linear_settling(33.0e6) == pytest.approx(33.32e-9, rel=1e-3)
-    assert total == pytest.approx(38.32e-9, rel=1e-3)
+    assert budget.linear_settling(32.9e6) == pytest.approx(33.42e-9, rel=1e-3)
+    assert total == pytest.approx(38.42e-9, rel=1e-3)
 
 
 def test_totals_against_limits():

@@ -47,8 +47,8 @@ DESIGN = dict(
 
     # bench figures on the schematic
     a0=10 ** (87.34 / 20),  # ota_ac at ss_hot, the worst corner
-    f_cl=33.0e6,  # pm_diff at ss_hot prints ugf_mhz, where the loop gain crosses unity
-    f_cl_tt=40.5e6,  # pm_diff at tt
+    f_cl=32.9e6,  # pm_diff at ss_hot prints ugf_mhz, where the loop gain crosses unity
+    f_cl_tt=40.2e6,  # pm_diff at tt
     ron_reset=0.0187 / GM["pair"],  # offset at tt without mismatch prints gm_ron 0.0187
 
     # plan targets

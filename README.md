@@ -92,7 +92,7 @@ and ADC lines are the plan's allocations, not measurements. The benches' figures
 results above; where a bench reads more than its allocation (noise at ss_hot), the row is open.
 
 <!-- budget start -->
-Feedback factor beta = 0.1724, A0 = 23281 (87.34 dB) at ss_hot. The differential loop crosses unity at 33.0 MHz at ss_hot and 40.5 MHz at tt, so the OTA unity-gain frequency f_cl / beta is 191 and 235 MHz. For comparison, gm / (2 pi C) of the input pair at tt into the 1.507 pF amplify-phase load is 388 MHz without wiring.
+Feedback factor beta = 0.1724, A0 = 23281 (87.34 dB) at ss_hot. The differential loop crosses unity at 32.9 MHz at ss_hot and 40.2 MHz at tt, so the OTA unity-gain frequency f_cl / beta is 191 and 233 MHz. For comparison, gm / (2 pi C) of the input pair at tt into the 1.507 pF amplify-phase load is 388 MHz without wiring.
 
 ### Gain error
 
@@ -140,9 +140,9 @@ Cs/Cf: one unit of 166.7 um2 has sigma 0.0775 %. Cs of 4 units over Cf of 1 give
 |---|---|
 | clock path | 1.00 |
 | slewing | 1.00 |
-| linear, ln(1000) tau, f_cl = 33.0 MHz | 33.32 |
+| linear, ln(1000) tau, f_cl = 32.9 MHz | 33.42 |
 | doublet and ADC switch | 3.00 |
-| total | 38.32 |
+| total | 38.42 |
 | the specification's limit | 40 |
 <!-- budget end -->
 
