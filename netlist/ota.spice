@@ -33,7 +33,7 @@ xm7p yp vbp vdda vdda sg13_lv_pmos w=140u l=0.5u ng=14 $ 140 ua, gm/id 14, 70 um
 xm7n yn vbp vdda vdda sg13_lv_pmos w=140u l=0.5u ng=14 $ 140 ua, gm/id 14
 
 * differential load
-xcdl outp outn cap_cmim w=16.33u l=16.33u $ 0.4 pf, 0.8 pf a side for the differential mode only, sets the noise bandwidth
+xcdl outp outn cap_cmim w=17.7u l=17.7u $ 0.47 pf, 0.94 pf a side for the differential mode only, sets the noise bandwidth
 
 * wire loads
 xcwxp xp vssa cparasitic c=15f $ folding node routing, estimate

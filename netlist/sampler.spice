@@ -33,7 +33,7 @@ xrpn voutp p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20 $ nmos, 194 ohm at ss_
 xrpp voutp p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 $ pmos adds a third of the conductance at ss_hot
 xrnn voutn p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20 $ same as xrpn
 xrnp voutn p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 $ same as xrpp
-xrb voutp p1d voutn vssa sg13_lv_nmos w=600u l=0.13u ng=60 $ output bridge, counts twice in the differential half circuit, 4 times the first width for the pair gm at ss_cold
+xrb voutp p1d voutn vssa sg13_lv_nmos w=300u l=0.13u ng=30 $ output bridge, counts twice in the differential half circuit, doubled with the pair gm
 
 * bottom plate estimates
 xbpp plp vssa cparasitic c=24f $ 4 units of 166 um2 at 0.02 ff/um2 plus 2 ff of fringe each

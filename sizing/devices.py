@@ -179,7 +179,7 @@ DEVICES = [
          reason="output reset, sets gm ron"),
     dict(block="sampler", name="xrnp", type="pmos", l=0.13, w=40.0, ng=4,
          reason="output reset pmos, a third of the conductance at ss_hot"),
-    dict(block="sampler", name="xrb", type="nmos", l=0.13, w=600.0, ng=60,
+    dict(block="sampler", name="xrb", type="nmos", l=0.13, w=300.0, ng=30,
          reason="output bridge, counts twice differentially, gm ron under 0.3 at ss_cold"),
 
     # cmfb

@@ -41,26 +41,26 @@ def test_table_gm():
     assert budget.GM["pair"] == pytest.approx(14.71 * 250e-6, rel=1e-3)
     assert budget.GM["sink"] == pytest.approx(12.76 * 390e-6, rel=1e-3)
     assert budget.GM["source"] == pytest.approx(14.26 * 140e-6, rel=1e-3)
-    assert DESIGN["gm_pair"] * DESIGN["ron_reset"] == pytest.approx(0.0187, rel=1e-9)
+    assert DESIGN["gm_pair"] * DESIGN["ron_reset"] == pytest.approx(0.0323, rel=1e-9)
 
 
 def test_offset_by_hand():
     # pair 3.1/sqrt(20.88), sinks 5.5/sqrt(307.1) x 12.76 x 390 / (14.71 x 250),
-    # sources 3.1/sqrt(70) x 14.26 x 140 / (14.71 x 250), referral 1.45 + 0.0187 / 4, plus 0.5 of injection
+    # sources 3.1/sqrt(70) x 14.26 x 140 / (14.71 x 250), referral 1.45 + 0.0323 / 4, plus 0.5 of injection
     rows, total = budget.offset_rows(DESIGN)
     values = dict(rows)
     assert values["input pair, 1 sigma"] == pytest.approx(0.6784e-3, rel=1e-3)
     assert values["folding sinks by gm ratio, 1 sigma"] == pytest.approx(0.4246e-3, rel=1e-3)
     assert values["sources by gm ratio, 1 sigma"] == pytest.approx(0.2012e-3, rel=1e-3)
-    assert budget.referral_factor(1.0e-12, 0.25e-12, 0.2e-12, 0.0187) == pytest.approx(1.454675, rel=1e-6)
-    assert total == pytest.approx(4.101e-3, rel=2e-3)
+    assert budget.referral_factor(1.0e-12, 0.25e-12, 0.2e-12, 0.0323) == pytest.approx(1.458075, rel=1e-6)
+    assert total == pytest.approx(4.110e-3, rel=2e-3)
 
 
 def test_settling_by_hand():
-    # f_cl 32.9 MHz, 6.908 / (2 pi f_cl) = 33.42 ns, plus 1 + 1 + 3 ns
+    # f_cl 33.0 MHz, 6.908 / (2 pi f_cl) = 33.32 ns, plus 1 + 1 + 3 ns
     rows, total = budget.settling_rows(DESIGN)
-    assert budget.linear_settling(32.9e6) == pytest.approx(33.42e-9, rel=1e-3)
-    assert total == pytest.approx(38.42e-9, rel=1e-3)
+    assert budget.linear_settling(33.0e6) == pytest.approx(33.32e-9, rel=1e-3)
+    assert total == pytest.approx(38.32e-9, rel=1e-3)
 
 
 def test_totals_against_limits():

@@ -30,7 +30,7 @@ DESIGN = dict(
     cf=0.25e-12,
     cin=0.20e-12,  # pair cgg with overlaps, 175 ff at tt in the noise deck's phi1 operating point, and 20 ff of routing
     load=0.5e-12,
-    load_ota=0.8e-12,  # xcdl between the outputs counts twice in the differential half circuit
+    load_ota=0.94e-12,  # xcdl between the outputs counts twice in the differential half circuit
     cap_unit=0.25e-12,
     cap_density=1.5e-15,
     cap_match=1.0e-2,
@@ -47,9 +47,9 @@ DESIGN = dict(
 
     # bench figures on the schematic
     a0=10 ** (87.34 / 20),  # ota_ac at ss_hot, the worst corner
-    f_cl=32.9e6,  # pm_diff at ss_hot prints ugf_mhz, where the loop gain crosses unity
-    f_cl_tt=40.2e6,  # pm_diff at tt
-    ron_reset=0.0187 / GM["pair"],  # offset at tt without mismatch prints gm_ron 0.0187
+    f_cl=33.0e6,  # pm_diff at ss_hot prints ugf_mhz, where the loop gain crosses unity
+    f_cl_tt=40.5e6,  # pm_diff at tt
+    ron_reset=0.0323 / GM["pair"],  # offset at tt without mismatch prints gm_ron 0.0323
 
     # plan targets
     temp_noise=105.0,

@@ -92,7 +92,7 @@ and ADC lines are the plan's allocations, not measurements. The benches' figures
 results above; where a bench reads more than its allocation (noise at ss_hot), the row is open.
 
 <!-- budget start -->
-Feedback factor beta = 0.1724, A0 = 23281 (87.34 dB) at ss_hot. The differential loop crosses unity at 32.9 MHz at ss_hot and 40.2 MHz at tt, so the OTA unity-gain frequency f_cl / beta is 191 and 233 MHz. For comparison, gm / (2 pi C) of the input pair at tt into the 1.507 pF amplify-phase load is 388 MHz without wiring.
+Feedback factor beta = 0.1724, A0 = 23281 (87.34 dB) at ss_hot. The differential loop crosses unity at 33.0 MHz at ss_hot and 40.5 MHz at tt, so the OTA unity-gain frequency f_cl / beta is 191 and 235 MHz. For comparison, gm / (2 pi C) of the input pair at tt into the 1.647 pF amplify-phase load is 355 MHz without wiring.
 
 ### Gain error
 
@@ -116,7 +116,7 @@ Cs/Cf: one unit of 166.7 um2 has sigma 0.0775 %. Cs of 4 units over Cf of 1 give
 |---|---|
 | summing-node kT/C at 105 C | 123.0 |
 | OTA thermal, amplify phase | 90.0 |
-| output clamp, gm Ron = 0.019 | 30.0 |
+| output clamp, gm Ron = 0.032 | 30.0 |
 | input short and ADC switches | 50.0 |
 | total, root sum square | 163.2 |
 | the specification's limit | 170 |
@@ -129,9 +129,9 @@ Cs/Cf: one unit of 166.7 um2 has sigma 0.0775 %. Cs of 4 units over Cf of 1 give
 | folding sinks by gm ratio, 1 sigma | 0.425 |
 | sources by gm ratio, 1 sigma | 0.201 |
 | OTA, 1 sigma | 0.825 |
-| 3 sigma x referral 1.455 | 3.601 |
+| 3 sigma x referral 1.458 | 3.610 |
 | injection mismatch | 0.500 |
-| total, 3 sigma | 4.10 |
+| total, 3 sigma | 4.11 |
 | the specification's limit | 6 |
 
 ### Settling to 0.1 % at ss_hot
@@ -140,9 +140,9 @@ Cs/Cf: one unit of 166.7 um2 has sigma 0.0775 %. Cs of 4 units over Cf of 1 give
 |---|---|
 | clock path | 1.00 |
 | slewing | 1.00 |
-| linear, ln(1000) tau, f_cl = 32.9 MHz | 33.42 |
+| linear, ln(1000) tau, f_cl = 33.0 MHz | 33.32 |
 | doublet and ADC switch | 3.00 |
-| total | 38.42 |
+| total | 38.32 |
 | the specification's limit | 40 |
 <!-- budget end -->
 

@@ -53,7 +53,7 @@ uV, schematic.
 | 2 | tail 500 uA, pair at l 0.18 um, cascode branches 140 uA, 0.5 pF between the outputs, output bridge 300 um | 163.5 (130.6, 98.3) | 170.4 (141.0, 95.7) | settling 35.8 ns at ss_hot, Cin constant still 0.28 pF |
 | 3 | deck constant Cin = 0.2 pF from the circuit, boost_n pair and sinks doubled with 140 fF on its outputs, vcmi replica at the new pair length and density, CMFB part of the sinks 100 uA | 156.7 (123.7, 96.1) | 161.9 (133.2, 92.0) | cascode_current_82 19.8 uA at ff_cold, power 1.205 mW at tt |
 | 4 | plate short 32/16 um, boost_n tail 36 uA, 0.47 pF between the outputs, folding-node and PMOS-source levels moved for headroom | 157.4 (123.7, 97.3) | 162.5 (133.2, 93.1) | tt 139.3, ff_cold 135.9, ss_cold 138.4 |
-| 5 | output bridge 600 um for reset_gm_ron, 0.4 pF between the outputs to hold settling against the bridge's junction capacitance | 157.2 (123.5, 97.2) | 162.2 (133.1, 92.7) | settling 35.2 ns at ss_hot, cascode_current_82 22.8 uA at ff_cold |
+| 5 | output bridge 600 um for reset_gm_ron, 0.4 pF between the outputs to hold settling against the bridge's junction capacitance, taken back (below) | 157.2 (123.5, 97.2) | 162.2 (133.1, 92.7) | settling 35.2 ns at ss_hot, cascode_current 28.7 uA and cascode_current_82 22.8 uA at ff_cold |
 
 Attempt 2 showed that the plate short's width sets most of the dip in the rising cascode current:
 a short of 64/8 um left 19.8 uA in the 82 mV step at ff_cold, 32/16 um left 35.0 uA, and the
@@ -70,52 +70,47 @@ With the bridge at 300 um, the offset bench at ss_cold gave gm Ron 0.434 on seed
 seeds above 0.3 (`signoff sim signoff/wattsense.toml offset --corner ss_cold --samples 30`).
 On that seed mismatch lifts the output common mode by 84 mV in phi1, and the NMOS reset gates
 lose most of their overdrive. Seed 9 alone, rerun with ngspice on the same deck, gave 0.318 with
-the PMOS reset gates at 120 um and the bridge at 400 um, and 0.272 with the bridge at 560 um.
+the PMOS reset gates at 120 um and the bridge at 400 um, 0.304 with 160 um and 400 um, and 0.272
+with the bridge at 560 um. Attempt 5 (600 um) meets reset_gm_ron, at most 0.258 over the 30
+seeds, but its channel charge, released on the fall of p1d about 1.8 ns before phi2, moves both
+outputs together. At ff_cold the least rising cascode current then falls to 28.7 uA in the 75 mV
+step and 22.8 uA in the 82 mV step (`signoff sim signoff/wattsense.toml settling settling_82
+--corner ff_cold`), against 30 uA. Attempt 5 was therefore taken back, and the netlists hold
+attempt 4.
 
 ## Fix
 
 The OTA runs its tail at 500 uA and its cascode branches at 140 uA, and its pair is 4 x 29 um at
-l 0.18 um, which gives more gm for a quarter less gate charge than 0.26 um. A cap_cmim of 0.4 pF
-between the outputs sets the noise bandwidth in the differential mode only. The output bridge is
-600 um, 4 times its first width, so that gm Ron stays within 0.3 with the larger pair gm.
-boost_n's pair carries 18 uA a side. The plate short is 32 um PMOS with 16 um NMOS. Supply power
-at tt is 1.1995 mW (`signoff sim signoff/wattsense.toml power --corner tt`).
+l 0.18 um, which gives more gm for a quarter less gate charge than 0.26 um. A cap_cmim of
+0.47 pF between the outputs sets the noise bandwidth in the differential mode only. The output
+bridge is 300 um, twice its first width. boost_n's pair carries 18 uA a side. The plate short is
+32 um PMOS with 16 um NMOS. Supply power at tt is 1.195 mW (`signoff sim
+signoff/wattsense.toml power --corner tt`).
 
 ## Status
 
-Met on the schematic at every corner and at the crossing
-(`signoff sim signoff/wattsense.toml noise --corner CORNER`, and the copy for ff_hot). The tt,
-ff_cold and ss_cold figures are from attempt 4. Attempt 5 lowered the ss_hot and ff_hot figures
-by 0.2 to 0.3 uV and was not rerun at those three corners, which keep more than 24 uV of margin.
+The noise row meets the 163 uV target on the schematic at every corner and at the crossing
+(`signoff sim signoff/wattsense.toml noise --corner CORNER`, and the copy for ff_hot).
 
 | Corner | phi1 (uV) | amplify (uV) | total (uV) |
 |---|---|---|---|
 | tt | 113.3 | 81.1 | 139.3 |
-| ss_hot | 123.5 | 97.2 | 157.2 |
+| ss_hot | 123.7 | 97.3 | 157.4 |
 | ff_cold | 112.7 | 76.0 | 135.9 |
 | ss_cold | 106.2 | 88.6 | 138.4 |
-| ff_hot | 133.1 | 92.7 | 162.2 |
+| ff_hot | 133.2 | 93.1 | 162.5 |
 
-The crossing keeps 0.8 uV of the 163 uV target, so the extracted core has about 7.8 uV of the
-specification's limit. Its phi1 term is 128 uV of kT/C alone, set by the bcs capacitors, and
-a further cut needs a smaller pair or larger sampling capacitors.
+The crossing keeps 0.5 uV of the 163 uV target. Its phi1 term is 128 uV of kT/C alone, set by
+the bcs capacitors, and a further cut needs a smaller pair or larger sampling capacitors.
 
-The load and the pair were sized together with settling. Attempt 4 read 27.6, 35.1, 24.1 and
-31.8 ns at tt, ss_hot, ff_cold and ss_cold (`signoff sim signoff/wattsense.toml settling`), and
-attempt 5 reads 35.2 ns at ss_hot. The least rising cascode current in attempt 4 is 40.2 uA in
-the 75 mV step and 33.6 uA in the 82 mV step, both at ff_cold.
+Settling reads 27.6, 35.1, 24.1 and 31.8 ns at tt, ss_hot, ff_cold and ss_cold (`signoff sim
+signoff/wattsense.toml settling`). The least rising cascode current is 40.2 uA in the 75 mV step
+and 33.6 uA in the 82 mV step, both at ff_cold.
 
 The smaller pair area (20.9 um2 a side against 30.2) is offset by the lower gm of the sinks and
 sources against the pair. The offset row reads -5.08 to +4.76 mV at tt, mean -/+ 3 sigma of 30
-seeds (`signoff sim signoff/wattsense.toml offset --corner tt --samples 30`, attempt 4), against
--5.25 to +4.77 mV before. With the 600 um bridge, ss_cold reads -4.90 to +4.39 mV and gm Ron at
-most 0.258 over its 30 seeds.
+seeds (`signoff sim signoff/wattsense.toml offset --corner tt --samples 30`), against -5.25 to
++4.77 mV before, and gm Ron is at most 0.045 there.
 
-The 600 um bridge costs the 82 mV cascode row its margin. At ff_cold the least rising cascode
-current falls from 33.6 uA (attempt 4) to 22.8 uA (`signoff sim signoff/wattsense.toml
-settling_82 --corner ff_cold`), against the row's 30 uA. The channel charge of the bridge,
-released on the fall of p1d about 1.8 ns before phi2, moves both outputs together, and the
-cascode current is still recovering when the input step arrives. Seed 9 at ss_cold with PMOS
-reset gates of 160 um and a 400 um bridge gave gm Ron 0.304, so neither split meets both rows
-yet. The row stays open, with the 300 um bridge of attempt 4 as the alternative that keeps it
-and misses reset_gm_ron.
+Open: reset_gm_ron at ss_cold, 0.434 on seed 9 against 0.3. A wider bridge needs its channel
+charge kept off the cascode currents before it can be used.

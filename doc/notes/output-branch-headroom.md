@@ -46,6 +46,7 @@ balance the worst NMOS and PMOS margins between ss_hot and ff_hot.
 
 ## Status
 
-Open. A 30 mV margin at both hot corners with the same x and y needs either bias levels that
+Open at 12.2 mV (ss_hot, NMOS cascode xm5n at the low output) and 12.8 mV (ff_hot, PMOS
+sources). A 30 mV margin at both hot corners with the same x and y needs either bias levels that
 track vdss rather than an IR drop, or sinks and sources at a higher gm/ID, which costs the noise
 row its margin at ff_hot.
