@@ -43,7 +43,7 @@ the folding node.
 ## Attempts
 
 Attempts 1 to 3 were run at ss_hot and ff_hot with the deck given to ngspice directly, as above.
-Attempt 4 is `signoff sim signoff/wattsense.toml noise --corner CORNER`, and ff_hot the same run
+Attempts 4 and 5 are `signoff sim signoff/wattsense.toml noise --corner CORNER`, and ff_hot the same run
 on the copy of the configuration that holds that corner. Figures are total (phi1, amplify) in
 uV, schematic.
 
@@ -55,7 +55,7 @@ uV, schematic.
 | 4 | plate short 32/16 um, boost_n tail 36 uA, 0.47 pF between the outputs, folding-node and PMOS-source levels moved for headroom | 157.4 (123.7, 97.3) | 162.5 (133.2, 93.1) | tt 139.3, ff_cold 135.9, ss_cold 138.4 |
 | 5 | output bridge 600 um for reset_gm_ron, 0.4 pF between the outputs to hold settling against the bridge's junction capacitance, taken back (below) | 157.2 (123.5, 97.2) | 162.2 (133.1, 92.7) | settling 35.2 ns at ss_hot, cascode_current 28.7 uA and cascode_current_82 22.8 uA at ff_cold |
 
-Attempt 2 showed that the plate short's width sets most of the dip in the rising cascode current:
+Attempt 3 showed that the plate short's width sets most of the dip in the rising cascode current:
 a short of 64/8 um left 19.8 uA in the 82 mV step at ff_cold, 32/16 um left 35.0 uA, and the
 original 16/2 um 33.8 uA (`signoff sim` of settling_82 at ff_cold on copies of the netlists). The
 edge charge of the wide PMOS short moves both summing nodes, and the pair then takes current from
