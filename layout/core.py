@@ -73,6 +73,7 @@ FLOORPLANS = {
         "sinks 1",
         "ptap",
         ["xm5p", "xm5n"],
+        ["xcdl"],
         "ntap vdda",
         ["xm7p", "xm6p", "xm6n", "xm7n"],
         "ntap vdda",

@@ -15,8 +15,8 @@ xm2d xp inn tail tail sg13_lv_pmos w=29u l=0.18u ng=4 $ gm/id 14.7
 xm1d xn inp tail tail sg13_lv_pmos w=29u l=0.18u ng=4 $ gm/id 14.7
 
 * folding sinks, fixed part and cmfb part
-xm3p xp vbn vssa vssa sg13_lv_nmos w=152.25u l=1.5u ng=29 $ 290 ua, gm/id 13, 228 um2 for matching
-xm3n xn vbn vssa vssa sg13_lv_nmos w=152.25u l=1.5u ng=29 $ 290 ua, gm/id 13
+xm3p xp vbn vssa vssa sg13_lv_nmos w=152.32u l=1.5u ng=28 $ 290 ua, gm/id 13, 228 um2 for matching
+xm3n xn vbn vssa vssa sg13_lv_nmos w=152.32u l=1.5u ng=28 $ 290 ua, gm/id 13
 xm4p xp ctl vssa vssa sg13_lv_nmos w=52.5u l=1.5u ng=10 $ 100 ua at ctl = vbn, about a quarter of the sink
 xm4n xn ctl vssa vssa sg13_lv_nmos w=52.5u l=1.5u ng=10 $ 100 ua at ctl = vbn
 

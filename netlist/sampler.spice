@@ -27,6 +27,8 @@ xcfn sumn voutn cap_cmim w=12.9u l=12.9u $ one unit sets the gain of 4
 * summing node switches
 xsp sump p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ ron 1 kohm at ss_cold, vgs 0.78 v, small for little charge
 xsn sumn p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ same as xsp
+xspq sump p1eb vcmi vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ pmos partner: at sf vcmi sits near 0.65 v and the slow nmos alone leaves the last step on the island
+xsnq sumn p1eb vcmi vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ same as xspq
 
 * output plate reset
 xrpn voutp p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20 $ nmos, 194 ohm at ss_cold with vgs 0.54 v, twice that when mismatch lifts the output cm 20 mv

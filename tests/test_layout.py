@@ -18,7 +18,7 @@ def test_floorplan_covers_netlist(cell):
 
 def test_sizes_come_from_netlist():
     ports, devices = core.read_cell("ota")
-    assert (devices["xm3p"].w, devices["xm3p"].l, devices["xm3p"].ng) == (84.0, 1.5, 16)
+    assert (devices["xm3p"].w, devices["xm3p"].l, devices["xm3p"].ng) == pytest.approx((152.32, 1.5, 28))
     assert devices["xm1a"].nets == ["xn", "inp", "tail", "tail"]
 
 
@@ -41,7 +41,8 @@ def test_sink_rows_share_centroid():
     rows = [core.sink_row(devices, index)[1:-1] for index in (0, 1)]
     assert rows[0][:4] == ["xm3p", "xm3n", "xm3n", "xm3p"]
     assert rows[1] == [{"xm3p": "xm3n", "xm3n": "xm3p", "xm4p": "xm4n", "xm4n": "xm4p"}[name] for name in rows[0]]
-    for first, second, units in (("xm3p", "xm3n", 8), ("xm4p", "xm4n", 6)):
+    for first, second in core.SINKS:
+        units = devices[first].ng // core.unit_fingers(devices[first], split=True)
         centres = []
         for name in (first, second):
             places = [(x, y) for y, row in enumerate(rows) for x, unit in enumerate(row) if unit == name]
