@@ -117,6 +117,17 @@ def test_startup_against_final_value(run_post, cases):
     assert run.figures["wake_cycles"] == make_cases.STARTUP_WAKE
 
 
+def test_startup_slow_tail_is_no_final_value(run_post, cases):
+    # a 20 mV tail with a 10-cycle time constant is still 1 mV out after 30 cycles
+    run = run_post("startup", "--dir", cases / "startup_slow_tail", "--against", "final")
+    assert_failed(run)
+    assert "still move" in run.stderr
+    run = run_post("startup", "--dir", cases / "startup_fast_tail", "--against", "final")
+    assert run.returncode == 0, run.stderr
+    # 20 mV e^(-n/3) falls under 1.8 mV after n = 3 ln(20 / 1.8) = 7.2, so from cycle 8 on
+    assert run.figures["wake_cycles"] == 8
+
+
 def test_startup_against_final_needs_a_constant_input(run_post, cases):
     assert_failed(run_post("startup", "--dir", cases / "staircase", "--against", "final"))
 

@@ -207,14 +207,15 @@ def minimum_over(t, v, intervals):
 
 
 def wake_cycles(vin, samples, ocm, gain=GAIN, tolerance=1.8e-3, cm_tolerance=20e-3, against="input",
-                offset_tolerance=24e-3):
+                offset_tolerance=24e-3, still_cycles=5):
     """First cycle from which every output sample is within tolerance of gain x input
     (against="final": of the run's last sample, for a constant input with its offset)
     and its output common mode within cm_tolerance of the reference.
 
     A circuit that never wakes gives the same wrong sample every cycle, so against="final"
     also asks the last sample to lie within offset_tolerance of gain x input (24 mV is 4 x the
-    6 mV offset that the zero-current calibration removes)."""
+    6 mV offset that the zero-current calibration removes), and the last still_cycles samples
+    to agree within a tenth of tolerance, so that a slow tail cannot pass as a final value."""
     vin = np.asarray(vin, dtype=float)
     samples = np.asarray(samples, dtype=float)
     ocm = np.asarray(ocm, dtype=float)
@@ -227,6 +228,11 @@ def wake_cycles(vin, samples, ocm, gain=GAIN, tolerance=1.8e-3, cm_tolerance=20e
             raise MeasurementError(
                 f"no wake-up: the last sample is {(samples[-1] - gain * vin[-1]) * 1e3:+.2f} mV "
                 f"from {gain:g} x input, beyond {offset_tolerance * 1e3:g} mV")
+        tail = samples[-still_cycles:]
+        if len(samples) < still_cycles or np.ptp(tail) > tolerance / 10:
+            raise MeasurementError(
+                f"no final value: the last {still_cycles} samples still move by "
+                f"{np.ptp(tail) * 1e3:.3f} mV, more than {tolerance / 10 * 1e3:g} mV")
         target = np.full(len(samples), samples[-1])
     elif against == "input":
         target = gain * vin

@@ -155,6 +155,16 @@ def startup_run(after_release=12, wakes=True, offset=0.0, cm_shift=0.0):
     return cycle_run(vin, samples, ocm)
 
 
+def tail_run(time_constant, after_release=30, step=20e-3):
+    """Wake-up whose sample approaches its final value with a time constant in cycles."""
+    total = RELEASE_CYCLES + after_release
+    vin = np.full(total, STARTUP_INPUT)
+    approach = step * np.exp(-np.arange(after_release) / time_constant)
+    samples = np.concatenate((np.zeros(RELEASE_CYCLES), GAIN * STARTUP_INPUT + approach))
+    ocm = np.concatenate((np.full(RELEASE_CYCLES, -VCM), np.full(after_release, 2e-3)))
+    return cycle_run(vin, samples, ocm)
+
+
 # settling bench
 
 SETTLING_EDGES = {"phi2_rise": (50.1, 550.1), "phi2_fall": (450.1, 950.1)}
@@ -365,6 +375,8 @@ def main():
     write("startup_never/startup.txt", CYCLE_NAMES, startup_run(wakes=False))
     write("startup_offset/startup.txt", CYCLE_NAMES, startup_run(offset=STARTUP_OFFSET))
     write("startup_cm_stuck/startup.txt", CYCLE_NAMES, startup_run(cm_shift=30e-3))
+    for name, cycles in (("startup_slow_tail", 10.0), ("startup_fast_tail", 3.0)):
+        write(f"{name}/startup.txt", CYCLE_NAMES, tail_run(cycles))
 
     loop_file("pm_two_pole/loop.txt", 10.0, 10e9)
     loop_file("pm_no_crossing/loop.txt", 10.0, 1e6)
