@@ -3,11 +3,13 @@ Design review
 
 The plan of wattsense was reviewed before design work, with concrete cases worked through it
 on paper. A second reading of the plan and the specification added three cases (S1 to S3).
-Each finding below carries the test or run that covers it. Figures are from the schematic
-(every block is still a schematic) and name their run as the configuration's bench and
-corner, for example ``signoff sim signoff/wattsense.toml gain --corner tt``; the rows that
-``signoff run`` judges gave the same figures in the CI run of 2026-12-25. Rows whose result reads "not yet" wait for a part that is not built, and
-stand on the pending list (``signoff/pending``).
+Each finding below carries the test or run that covers it. The figures of this first table
+are from the schematic of the first whole circuit and name their run as the configuration's
+bench and corner, for example ``signoff sim signoff/wattsense.toml gain --corner tt``; the
+rows that ``signoff run`` judges gave the same figures in the CI run of that circuit. Rows
+whose result reads "not yet" wait for a part that is not built, and stand on the pending list
+(``signoff/pending``). The two later tables hold the review of the first whole circuit and of
+the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +42,7 @@ stand on the pending list (``signoff/pending``).
        headroom_mv, the least Vds - Vdsat (PSP vdss) of every output-branch and booster
        device. ss_cold: 92.3 dB, 37.1 mV (boost_p cascode). ss_hot: 82.9 dB and -2.8 mV,
        because the folding sinks and their ctl part sit 3 mV inside triode, short of the
-       30 mV asked. The ss_hot margin is an open item.
+       30 mV asked. The margin is now the bench headroom of ``signoff/operating.toml`` (see V2).
    * - R3
      - The kit's threshold sigma is per device, each instance draws its own length, and the
        output clamp adds gm Ron Vos, so the 3 sigma offset came to 5.8 to 6.5 mV.
@@ -65,7 +67,9 @@ stand on the pending list (``signoff/pending``).
      - The offset bench prints gm_ron, held at 0.3 or less for every seed at every corner by
        the row reset_gm_ron: 0.024 to 0.032 at tt, 0.046 to 0.064 at ss_hot, 0.012 to 0.016
        at ff_cold and 0.119 to 0.251 at ss_cold. The phi1 noise deck has the biased and
-       clamped OTA.
+       clamped OTA. With the larger pair of V1 the row reads 0.52 at ss_cold on one seed (3 of
+       30 above 0.3) and is open; it is now judged by the bench reset_clamp of
+       ``signoff/operating.toml``.
    * - R5
      - A feedback element from output to input in an AC bench forces the input common mode,
        and the summing nodes and ctl float in the amplify configuration.
@@ -90,8 +94,9 @@ stand on the pending list (``signoff/pending``).
      - 100 uA cascode branches.
      - settling and settling_82 print the least cascode current through the step. At 75 mV:
        42.8 uA at tt and 38.4 uA at ff_cold. At 82 mV: 39.0 uA at tt and 34.4 uA at
-       ff_cold. Both are held at 30 uA or more at every corner by rows of the
-       configuration (cascode_current, cascode_current_82).
+       ff_cold. Both are held at 30 uA or more at every corner by the rows cascode_current
+       and cascode_current_82, now of ``signoff/operating.toml`` (benches cascode and
+       cascode_82): 41.6 and 35.0 uA at ff_cold with 140 uA branches.
    * - N1
      - The plate short adds about 36 uV of noise and wcs capacitors slow settling at ss_hot.
      - margin
@@ -132,3 +137,131 @@ stand on the pending list (``signoff/pending``).
        fall of phi1, and valid and a calibration flag are given per ADC sample, delayed to
        match it. Both transitions are to be checked in the logic bench.
      - not yet
+
+First whole circuit
+-------------------
+
+The first whole circuit was read again from its netlists and a clean-clone CI run, with the
+settling waveforms and the gain bench's seeds, and the fast-hot crossing was run once outside
+CI. Schematic figures name their ``signoff sim`` run, and figures of the drawn core come from the
+clean-clone CI run of 2026-12-25 (configured netlists, the OTA core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - V1
+     - Noise 179.7 uV at ss_hot and 190.0 uV at the fast-hot crossing (ff, bcs, 1.08 V,
+       105 C), against 170 uV. The folding sinks carried more gm than the input pair.
+     - noise
+     - Tail 500 uA with the pair at l 0.18 um, cascode branches 140 uA, 0.47 pF between the
+       outputs, a wider plate short, boost_n's pair doubled, and the deck's Cin taken from the
+       circuit (0.2 pF). Five attempts are in the note on the noise row.
+     - noise on the schematic: 139.3 uV at tt, 157.4 at ss_hot, 135.9 at ff_cold, 138.4 at
+       ss_cold and 162.5 at the crossing. The crossing is the row noise_fast_hot of the
+       configuration (ff_cold's devices and passives at 1.08 V and 105 C). Extracted: EXTRACTED_NOISE
+   * - V2
+     - Saturation margin 25.0 mV at tt, 25.3 at ff_cold, -2.8 at ss_hot and -22.0 at the
+       crossing, against 30 mV.
+     - dc_gain margin
+     - Cascodes at half the bias replica's density, the vcmi replica at the pair's new length,
+       the folding-node and source-node resistors retuned. Four attempts are in the note on the
+       output-branch margin. A 30 mV margin at both hot corners needs bias levels that track
+       the saturation voltage, which is not built.
+     - Row headroom of the schematic configuration ``signoff/operating.toml`` at its six
+       corners: 54.0 mV at tt, 9.8 at ss_hot, 48.3 at ff_cold, 30.3 at ss_cold, 12.8 at ff_hot
+       and 55.0 at sf. Open, on the pending list. dc_gain stays 85.5 dB or more on the
+       schematic at every corner and at the crossing.
+   * - V3
+     - The output common mode of the first samples under mismatch starts up to 79 mV from vcm
+       and recovers by a quarter a cycle. Wake-up under mismatch was not shown.
+     - swing in the first cycles
+     - Runs separated three terms (the note on the output common mode under mismatch): the
+       gate charge of the CMFB part of the sinks on ctl (1.1 pF then) against 0.2 pF of Cc and
+       Cr, a refresh taken from vcm while the clamps lift it by 20 mV, and the slow recovery
+       that the gate charge causes. A held vcm level with Cr three times Cc was tried and taken
+       back, because one seed at ff_cold then settled 27 mV below vcm. The first-sample term
+       needs a change in the OTA's CMFB part, which is not made.
+     - Row startup_mismatch, 3 seeds at every corner from 5 powered-down cycles, each sample
+       within 1.8 mV of the run's settled sample (which must lie within 24 mV of 4 x input and
+       hold still over the last five cycles) and the output common mode within 20 mV of vcm,
+       at most 20 cycles: STARTUP_MISMATCH. The first-sample figure stays open
+       (output_cm_mismatch on the pending list).
+   * - V4
+     - Settling 37.7 ns at ss_hot leaves little for extraction.
+     - settling
+     - More input-pair gm with the differential load sized against it.
+     - settling on the schematic: 27.6 ns at tt, 35.1 at ss_hot, 24.1 at ff_cold and 31.8 at
+       ss_cold. Extracted: EXTRACTED_SETTLING
+   * - V5
+     - The boost window (closed loop below each boost loop, each boost loop below the main
+       non-dominant pole) was not printed.
+     - hides a doublet
+     - The bench boost_window breaks the differential loop and both boosters' differential
+       loops in one deck and takes the non-dominant pole where the differential loop's phase
+       reaches -135 degrees above its unity-gain frequency.
+     - Rows boost_window_low and boost_window_high, at least 1 at every corner. Before the
+       changes, at tt: closed loop 39.6 MHz, boosters 169 and 181 MHz, pole 2346 MHz (ratios
+       4.27 and 13.0). Extracted: EXTRACTED_WINDOW
+   * - X1
+     - At the sf crossing (1.2 V, 27 C) the settling bench's falling step settled at
+       -279.3 mV against -300 mV, because vcmi sits near 0.65 V and the slow NMOS summing-node
+       switch no longer reset the island in phi1.
+     - main function at sf
+     - Each summing-node switch has a 1 um PMOS partner on p1eb. A scratch copy of the sf run
+       with it gave -298.5 mV.
+     - Row step_error of the schematic configuration (each settled step within 0.5 % of
+       4 x 75 mV) at its six corners, sf among them: -0.020 % at tt, -0.050 at ss_hot, -0.014
+       at ff_cold, -0.070 at ss_cold, -0.079 at ff_hot and -0.047 at sf.
+
+Changed plan
+------------
+
+The changes above were reviewed as the plan was: a reviewer with only the specification and
+the changed plan worked cases through it by hand and reported what it could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - C1
+     - The larger pair takes more of the 140 uA cascode branch in a full-scale step, by hand
+       27 uA left at 75 mV and 18 uA at 82 mV at ff_cold.
+     - cascode_current rows
+     - None, because the simulated currents stay above 30 uA. The hand estimate was not
+       traced further.
+     - Rows cascode_current and cascode_current_82 of ``signoff/operating.toml``: least
+       41.6 uA and 35.0 uA, both at ff_cold.
+   * - C2
+     - The CMFB part of the sinks grew by two thirds, so its gate charge on ctl (about 1.8 pF
+       by area) moves the first samples after a preset start further from vcm.
+     - swing in the first cycles
+     - Open with output_cm_mismatch. The levers are a shorter CMFB part of the sinks at the
+       same current, or a preset level that follows the sinks.
+     - startup_mismatch holds the wake-up. The first sample's common mode is printed by the
+       gain bench (first_ocm_mv) and stays on the pending list.
+   * - C3
+     - Only two of the four planted faults exist, and the booster fault moves no figure of the
+       model.
+     - faults
+     - The model fault and the logic fault come with the model and ctrl, and stand on the
+       pending list (fault_circuit_model, fault_logic).
+     - The two faults that exist run in CI: boost_n without its load capacitors must fail
+       pm_boost_n, and the ota without a tie row must fail rule_lu_b. FAULTS_RESULT
+   * - C4
+     - Judged against the run's last sample, a slow tail (20 mV with a 10-cycle time constant)
+       reads as woken before it is.
+     - startup_mismatch
+     - The last five samples must agree within 0.18 mV, or the run has no final value and
+       fails.
+     - tests/cases/startup_slow_tail must fail and startup_fast_tail reads 8 cycles.

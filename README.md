@@ -16,7 +16,7 @@ both ends removes the rail's common mode and the switches' signal-dependent char
 ```
              sampler                               ota + boost_n + boost_p          adc_load
 vinp -Rs-[TG p1d]-+ plp -Cs (4 units)-+ sump ---- in-          out+ -+- voutp -[TG]-+ 0.5 pF -+ botp
-                  |[short p2]         |[p1e] vcmi   folded cascode   |               |        |[ck]
+                  |[short p2]         |[TG p1e] vcmi  folded cascode |0.47 pF        |        |[ck]
 vinn -Rs-[TG p1d]-+ pln -Cs (4 units)-+ sumn ---- in+          out- -+- voutn -[TG]-+ 0.5 pF -+ botn
                    Cf (1 unit) from each summing node to its output     track gates open at rst,
                    output reset to vcm and bridge in phi1 [p1d]        bottom plates open on ck
@@ -154,10 +154,10 @@ the signoff configuration, and the top level `wattsense` is included by the test
 | Block | Ports | Contents |
 |---|---|---|
 | wattsense | vdda vssa vinp vinn vcm ibias pd preset phi1 phi2 voutp voutn | top level, wiring and wire loads |
-| sampler | vinp vinn plp pln sump sumn voutp voutn vcm vcmi p1e p1eb p1d p1db p2 p2b vdda vssa | input gates, plate short, Cs as 4 cap_cmim units of 0.25 pF a side, Cf as 1 unit, summing-node switches, output reset gates and the bridge between the outputs |
-| ota | inp inn outp outn ctl vbp vbpc vbn vbnc xp xn yp yn gnp gnn gpp gpn vdda vssa | PMOS input pair of 4 instances a side in common-centroid order, folding sinks split into a fixed part (vbn) and a CMFB part (ctl), cascodes driven by the boosters |
-| boost_n | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | PMOS-input folded-cascode booster for the NMOS cascodes, common-mode loop against vbnc |
-| boost_p | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | NMOS-input folded-cascode booster for the PMOS cascodes, common-mode loop against vbpc |
+| sampler | vinp vinn plp pln sump sumn voutp voutn vcm vcmi p1e p1eb p1d p1db p2 p2b vdda vssa | input gates, plate short, Cs as 4 cap_cmim units of 0.25 pF a side, Cf as 1 unit, summing-node switches (NMOS with a PMOS partner), output reset gates and the bridge between the outputs |
+| ota | inp inn outp outn ctl vbp vbpc vbn vbnc xp xn yp yn gnp gnn gpp gpn vdda vssa | 500 uA tail, PMOS input pair of 4 instances a side in common-centroid order, folding sinks split into a fixed part (vbn) and a CMFB part (ctl), 140 uA cascode branches driven by the boosters, 0.47 pF between the outputs for the noise bandwidth; drawn |
+| boost_n | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | PMOS-input folded-cascode booster for the NMOS cascodes, common-mode loop against vbnc, 140 fF on each output; drawn |
+| boost_p | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | NMOS-input folded-cascode booster for the PMOS cascodes, common-mode loop against vbpc; drawn |
 | cmfb | outp outn vcm vbn ctl preset p1 p1b p2 p2b vdda vssa | switched-capacitor CMFB, Cc = Cr = 50 fF |
 | bias | ibias pd vbp vbpc vbn vbnc vcmi vdda vssa | wide-swing cascode bias, start-up, power-down clamps, vcmi replica |
 | clkgen | phi1 phi2 p1e p1eb p1d p1db p2 p2b vdda vssa | buffers, p1d delay, p2 gated by p1d |
@@ -206,32 +206,77 @@ PCells are kept in `build/layout/pcells`, and GDS files are never committed.
 
 ![The drawn core: boost_n, boost_p and ota from left to right](doc/core_layout.png)
 
+The supply trunks of each cell are 1.2 um wide on Metal5, 0.255 um from the next trunk, where
+the kit's wide-metal rule asks 0.24 um. The OTA's 0.47 pF output load is one cap_cmim in its own
+row above the NMOS cascodes. The folding sinks keep an even finger count (28 of 5.44 um), so their
+units split into a common centroid.
+
 `signoff run signoff/core.toml` checks the three cells: DRC in the PDK's KLayout deck, LVS by
 Magic and netgen, extraction, and one row on each block alone at the tt, ss_hot and ff_cold
 corners of the specification. The benches feed each block from the bias block. A booster's
 inputs sit at the level that the bias replicates for its folding or source nodes, and the OTA
 bench holds its cascode gates at vbnc and vbpc and its output common mode with ideal sources
-that only a bench may use. The limits of these rows are the project's own. The run gave:
+that only a bench may use. The limits of these rows are the project's own. The clean-clone CI
+run of 2026-12-25 gave, extracted:
 
 | Cell | Area (um2) | Extracted wiring (fF) | Row | Limit | tt | Worst |
 |---|---|---|---|---|---|---|
-| boost_n | 3714.5 | 138.2 | boost_n_gain, open-loop DC gain | at least 40 dB | 46.2 dB | 43.4 dB (ss_hot) |
-| boost_p | 2797.0 | 118.4 | boost_p_gain, open-loop DC gain | at least 40 dB | 48.3 dB | 44.0 dB (ss_hot) |
-| ota | 9124.7 | 415.9 | ota_gain, open-loop DC gain with held cascode gates | at least 40 dB | 47.0 dB | 43.4 dB (ss_hot) |
+| boost_n | 4150.6 | 163.5 | boost_n_gain, open-loop DC gain | at least 40 dB | 49.0 dB | 46.9 dB (ss_hot) |
+| boost_p | 2797.0 | 128.6 | boost_p_gain, open-loop DC gain | at least 40 dB | 49.9 dB | 45.6 dB (ss_hot) |
+| ota | 16365.6 | 713.9 | ota_gain, open-loop DC gain with held cascode gates | at least 40 dB | 46.6 dB | 43.7 dB (ss_hot) |
 
-DRC is clean and LVS matches for all three cells. The OTA netlist no longer carries wire-load
-estimates, because extraction now gives those capacitances. The 20 fF output routing estimate
-of each side lies outside the core, so it moved to `netlist/wattsense.spice` (and to the copy
-of the top level in `benches/amplify.inc`).
+DRC is clean and LVS matches for all three cells. The drawn cells carry no wire-load estimates,
+because extraction gives those capacitances. The 20 fF output routing estimate of each side
+lies outside the core, so it is in `netlist/wattsense.spice` (and in the copy of the top level
+in `benches/amplify.inc`). `signoff/wattsense.toml` gives the three cells a layout key, so every
+bench of that configuration simulates the extracted core.
 
-`signoff/wattsense.toml` gives the three cells a layout key, so the benches of the models
-configuration simulate the extracted core. `signoff sim signoff/wattsense.toml pm_diff --corner
-tt` gave 89.7 deg at 39.4 MHz with the core extracted and the other blocks as schematics,
-against 90.1 deg at 39.6 MHz on the schematic of every block (the same run with `--schematic`). The offset, settling and ota_ac benches probe OTA
-devices by name (`@n.xdut.xota.xm1a...` in `benches/offset.sp`, `benches/settling.inc` and
-`benches/headroom.ngs`), and the extracted netlist renumbers its devices, so those runs end in
-ngspice errors. Their rows stand on `signoff/pending`. No other bench of the models
-configuration has been run on the extracted core.
+### Layout rules
+
+`python3 -m wattsense.layout_rules GDS [GDS ...]` measures two of the kit's rules on the drawn
+cells, besides the kit's DRC deck, and is the bench layout_rules of `signoff/wattsense.toml`
+(rows rule_lu_b, rule_wide_space and rule_wide_checked). Every top cell is flattened and
+measured on its own, and each layer is merged first, so touching shapes are one shape. Layer
+numbers and rule values are those of the kit's `sg13g2.lyp` and `sg13g2_tech_default.json`. The
+bench also reads the run's netlist and stops unless every cell simulated there is among the
+files measured.
+
+| Figure | Kit rule | Measured |
+|---|---|---|
+| lu_b_max_um | LU.b | Largest distance, to within 0.01 um, from any point of N+ Activ outside NWell to the nearest substrate tie (Activ under pSD outside NWell), worst over all top cells |
+| wide_space_violations | M1.e, M1.f, Mn.e, Mn.f, TM2.bR | Pairs closer than the rule's space |
+| wide_pairs_checked | the same | Pairs measured |
+
+| Rule | Layer | Wider than | Parallel run above | Space |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 um | 1 um | 0.22 um |
+| M1.f | Metal1 | 10 um | 10 um | 0.6 um |
+| Mn.e | Metal2 to Metal5 | 0.39 um | 1 um | 0.24 um |
+| Mn.f | Metal2 to Metal5 | 10 um | 10 um | 0.6 um |
+| TM2.bR | TopMetal2 outside IND | 5 um | 50 um | 5 um |
+
+A wide piece is the part of a merged shape that is wider than the rule's width. A measured pair
+is two merged shapes of one layer, at least one of them holding a wide piece, where an edge of
+the wide piece faces an edge of the other shape across open space closer than twice the rule's
+space, and the two edges overlap by more than the rule's run. A pair is counted once for every
+rule that measures it. The kit's deck runs these rules as a shielded check against the layer's
+own wide pieces, which drops two wide lines facing each other, and the kit's LU.b check flags
+only an N+ area with no tie in reach at all; this measurement counts such a pair and gives the
+farthest point. On the drawn core it reads LAYOUT_RULES.
+
+The measurement stops with a message and prints no figures for a missing or unreadable file, a
+file with no top cell, a file with nothing on Activ or on Metal1 to TopMetal2, an N+ area
+without a tie in its top cell, or a run with no N+ area outside NWell.
+
+### Planted faults
+
+Two planted faults run in CI as `[[fault]]` entries of `signoff/wattsense.toml`. Each is a patch
+in `tests/faults/` that signoff applies to a copy of the project before `make layout`.
+
+| Patch | What it plants | Must fail |
+|---|---|---|
+| boost_n_load_cap.patch | boost_n drawn and netlisted without its two 140 fF output loads | pm_boost_n |
+| ota_tie_row_dropped.patch | the substrate tie row between the folding sinks and the NMOS cascodes left out of the ota | rule_lu_b |
 
 ## Running
 

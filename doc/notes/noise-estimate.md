@@ -24,5 +24,6 @@ for the pair gates and routing. The rail source gets acmag=1 before each .noise.
 
 ## Status
 
-With the later circuit the same bench reads 159.3 uV at tt and 179.7 uV at ss_hot (CI run of
-2026-12-25, schematic), so the noise row stays open at ss_hot on `signoff/pending`.
+With the first whole circuit the same bench read 159.3 uV at tt and 179.7 uV at ss_hot (CI run
+of 2026-12-25, schematic). The note on the noise row carries the later attempts and the
+figures of the lower-noise OTA.
