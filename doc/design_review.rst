@@ -197,7 +197,8 @@ clean-clone CI run of 2026-12-25 (configured netlists, the OTA core extracted).
      - settling
      - More input-pair gm with the differential load sized against it.
      - settling on the schematic: 27.6 ns at tt, 35.1 at ss_hot, 24.1 at ff_cold and 31.8 at
-       ss_cold. Extracted: EXTRACTED_SETTLING
+       ss_cold. Extracted: 28.5 ns at tt, 35.8 at ss_hot, 25.1 at ff_cold and 32.0 at
+       ss_cold.
    * - V5
      - The boost window (closed loop below each boost loop, each boost loop below the main
        non-dominant pole) was not printed.

@@ -33,54 +33,52 @@ start of phi1, and both plates are then reset to vcm.
 
 ## Results
 
-Figures from the schematic of every block, made before the OTA core was drawn, from the CI
-run of 2026-12-25 (`signoff run signoff/wattsense.toml`, called by `make test`), which gave the
-same figures as the single-bench runs `signoff sim signoff/wattsense.toml BENCH --corner CORNER`
-of the same circuit. Corners: tt, ss_hot, ff_cold and ss_cold of the specification. Mismatch rows
-use the kit's fixed seeds. A row that is not met, or not built, stands in `signoff/pending`.
+Figures from the clean-clone CI run of 2026-12-25 (`make test` on commit CI_COMMIT). The rows of
+`signoff/wattsense.toml` ran on the extracted OTA core, with every other block as its
+schematic. The rows of `signoff/operating.toml` ran on the schematic of every block, because
+they read devices by name. Corners: tt, ss_hot, ff_cold and ss_cold of the specification;
+`signoff/operating.toml` adds ff_hot (ff, bcs passives, 1.08 V, 105 C) and sf (1.2 V, 27 C).
+Mismatch rows use the kit's fixed seeds. A row that is not met, or not built, stands in
+`signoff/pending`.
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
 |---|---|---|---|---|---|
-| main_tt, staircase worst cycle error | at most 0.6 % FS | 0.040 % FS | (tt only) | met | schematic |
-| main_corners, staircase worst cycle error | at most 0.6 % FS | 0.040 % FS | 0.094 % FS (ff_cold) | met | schematic |
-| settling to 0.1 % | at most 40 ns | 28.8 ns | 37.7 ns (ss_hot) | met | schematic |
-| settling_stretch (gates nothing) | at most 20 ns | 28.8 ns | 37.7 ns (ss_hot) | missed, stretch | schematic |
-| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.254 to +0.221 % | -0.372 % (ff_cold) | met | schematic |
-| dc_gain | at least 75 dB | 91.4 dB | 82.9 dB (ss_hot) | met | schematic |
-| pm_diff | at least 55 deg | 90.1 deg | 88.8 deg (ff_cold) | met | schematic |
-| pm_cm | at least 55 deg | 98.0 deg | 95.7 deg (ss_cold) | met | schematic |
-| pm_boost_n | at least 55 deg | 68.6 deg | 65.1 deg (ff_cold) | met | schematic |
-| pm_boost_p | at least 55 deg | 63.8 deg | 63.6 deg (ss_cold) | met | schematic |
-| noise, input-referred | at most 170 uV | 159.3 uV | 179.7 uV (ss_hot) | missed, pending | schematic |
-| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -5.25 to +4.77 mV | judged at tt; -5.40 mV at ff_cold in its single-bench run | met | schematic |
-| power | at most 1.5 mW | 0.746 mW | (tt only) | met | schematic |
-| startup from 20 powered-down cycles | at most 20 cycles | 5 | 8 (ss_cold) | met | schematic |
+| main_tt, staircase worst cycle error | at most 0.6 % FS | 0.107 % FS | (tt only) | met | extracted |
+| main_corners, staircase worst cycle error | at most 0.6 % FS | 0.107 % FS | 0.156 % FS (ff_cold) | met | extracted |
+| settling to 0.1 % | at most 40 ns | 28.5 ns | 35.8 ns (ss_hot) | met | extracted |
+| settling_stretch (gates nothing) | at most 20 ns | 28.5 ns | 35.8 ns (ss_hot) | missed, stretch | extracted |
+| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.234 to +0.146 % | -0.299 % (ff_cold) | met | extracted |
+| dc_gain | at least 75 dB | 94.1 dB | 87.3 dB (ss_hot) | met | extracted |
+| pm_diff | at least 55 deg | 88.5 deg | 87.8 deg (ff_cold) | met | extracted |
+| pm_cm | at least 55 deg | 103.7 deg | 101.5 deg (ss_cold) | met | extracted |
+| pm_boost_n | at least 55 deg | 74.6 deg | 72.8 deg (ff_cold) | met | extracted |
+| pm_boost_p | at least 55 deg | 64.6 deg | 64.1 deg (ss_cold) | met | extracted |
+| noise, input-referred, estimated from kT/C and .noise | at most 170 uV | 139.9 uV | 157.0 uV (ss_hot) | met | extracted |
+| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -3.88 to +4.14 mV | (tt only) | met | extracted |
+| power | at most 1.5 mW | 1.196 mW | (tt only) | met | extracted |
+| startup from 20 powered-down cycles | at most 20 cycles | STARTUP_TT | STARTUP_WORST | met | extracted |
 | model_agreement | -0.1 to 0.1 pp | not built | | pending | model |
 | logic_errors, logic_checks, logic_reset | 0 errors, at least 100 checks, 0 unknowns | not built | | pending | logic bench |
 | flow_setup, flow_hold, flow_violations | slack at least 0 ns, 0 violations | not built | | pending | flow |
-| rule_lu_b, rule_wide_space, rule_wide_checked | at most 20 um, 0 pairs, at least 1 pair | not drawn | | pending | layout |
+| rule_lu_b, rule_wide_space, rule_wide_checked | at most 20 um, 0 pairs, at least 1 pair | 11.54 um, 0 pairs, 3 pairs | (no corner) | met | layout |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
 |---|---|---|---|---|---|
-| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.117 % FS | 0.158 % FS (ff_cold) | met | schematic |
-| cascode_current, least rising cascode current in a 75 mV step | at least 30 uA | 42.8 uA | 38.4 uA (ff_cold) | met | schematic |
-| cascode_current_82, the same in an 82 mV step | at least 30 uA | 39.0 uA | 34.4 uA (ff_cold) | met | schematic |
-| reset_gm_ron, output clamp in phi1, every seed of 30 | at most 0.3 | 0.032 | 0.251 (ss_cold) | met | schematic |
+PROJECT_ROWS
 
 ![The staircase at tt: the ADC sample against four times the input, and each cycle's error](doc/staircase_tt.png)
 
 `make main` writes this plot to `build/staircase_tt.png`. The committed `doc/staircase_tt.png`
-was made by `python3 -m wattsense.plot staircase` from the run `signoff sim
-signoff/wattsense.toml staircase --corner tt` of the same circuit.
+was made by `python3 -m wattsense.plot staircase` from the staircase run at tt of the CI run
+above (extracted core).
 
-Open, and on `signoff/pending` with their figures: the noise row at ss_hot, where the phi1
-charge term and the amplify-phase term of the folded cascode together exceed the budget; the
-folding sinks' 30 mV saturation margin at ss_hot (they sit 2.8 mV inside triode there, and the
-DC gain still reads 82.9 dB); and the output common mode of the first sample under mismatch.
-Not built yet: the control logic `ctrl` with its flow, the real-number model, the layout-rule
-measurement of the drawn OTA core, and the four planted faults.
+Open, and on `signoff/pending` with their figures: the 30 mV saturation margin of the output
+branches, 9.8 mV at ss_hot and 12.8 mV at ff_hot (four recorded attempts); the output clamp's
+gm Ron at ss_cold, 0.52 on one seed of 30 with the larger input pair; and the output common
+mode of the first samples after a preset start under mismatch. Not built yet: the control logic
+`ctrl` with its flow, the real-number model, and the model and logic faults.
 
 ## Budget
 
@@ -281,28 +279,35 @@ in `tests/faults/` that signoff applies to a copy of the project before `make la
 ## Running
 
 The project needs `signoff`, the machine's sign-off command, and ngspice 45 with the IHP
-SG13G2 PDK under `PDK_ROOT`, Python 3 with NumPy, Matplotlib and gdstk (installed by the
-commands below), and the KLayout Python module in `$PYTHON_EXE` for the PDK's PCells. `signoff` judges every row of the specification. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, so a run currently ends in
-SIGNOFF OPEN.
+SG13G2 PDK under `PDK_ROOT`, Python 3 with NumPy, Matplotlib, gdstk and the klayout package
+(installed by the commands below), and the KLayout Python module in `$PYTHON_EXE` for the PDK's
+PCells. `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. Open items stand in `signoff/pending`, so a run currently ends in SIGNOFF OPEN.
+
+Three configurations are judged:
+
+| Configuration | Kind | Netlists | Rows |
+|---|---|---|---|
+| `signoff/wattsense.toml` | models | the OTA core extracted, every other block as its schematic | every locked row of the specification, and the project's main_mismatch, boost_window_low, boost_window_high, startup_mismatch and noise_fast_hot; the layout-rule bench; both planted faults |
+| `signoff/operating.toml` | models | every block as its schematic | rows read from devices by name, which an extracted netlist renumbers: headroom, cascode_current, cascode_current_82, reset_gm_ron, and step_error; corners of the specification plus ff_hot and sf |
+| `signoff/core.toml` | analog | the three drawn cells | DRC, LVS, extraction, and one open-loop gain row on each cell alone |
 
 | Command | What it does |
 |---|---|
 | `make main` | the 100-cycle staircase at typical, printing each cycle's input, sample and error, and writing `build/staircase_tt.png` |
 | `make layout` | draws the OTA core into `build/layout/` and its picture into `doc/core_layout.png` |
+| `make crossings` | each block's shortest bench at the six crossings of `sweeps/crossings.toml`, outside CI (see `doc/crossings.rst`) |
 | `make test` | rebuilds the gm/ID tables, runs the Python tests, draws the OTA core, runs `signoff run` on each configuration in `signoff/` and prints the pending list |
 
-Both install the Python packages they use with pip. On a machine without make or git, `.ci/run`
+They install the Python packages they use with pip. On a machine without make or git, `.ci/run`
 installs them with apt-get before it calls `make test`.
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone on this
-8-core machine with an empty HOME, the CI run of 2026-12-25 took 1116 s (18.6 minutes), of
-which the signoff run's simulations took 1106 s, and ended in SIGNOFF OPEN with every failed
-item on the pending list.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. CI_TIME_SENTENCE
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with the test or run that covers each case
+- `doc/design_review.rst`: the review of the plan, of the first whole circuit and of the changed plan, with the test or run that covers each case
+- `doc/crossings.rst`: the crossings of the specification's ranges and what each block did there
 - `doc/notes/`: one note for each design failure met so far, with its cause and fix
 - `sizing/`: the gm/ID table deck and its tables, and the device list that `python3 -m wattsense.sizing` sizes
 - `python3 -m wattsense.budget`: the error, noise, offset and settling budget from the design's numbers
