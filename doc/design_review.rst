@@ -164,7 +164,9 @@ clean-clone CI run of 2026-12-25 (configured netlists, the OTA core extracted).
        circuit (0.2 pF). Five attempts are in the note on the noise row.
      - noise on the schematic: 139.3 uV at tt, 157.4 at ss_hot, 135.9 at ff_cold, 138.4 at
        ss_cold and 162.5 at the crossing. The crossing is the row noise_fast_hot of the
-       configuration (ff_cold's devices and passives at 1.08 V and 105 C). Extracted: EXTRACTED_NOISE
+       configuration (ff_cold's devices and passives at 1.08 V and 105 C). Extracted, in the CI run:
+       139.9 uV at tt, 157.0 at ss_hot, 145.1 at ff_cold, 137.9 at ss_cold and 168.3 at the
+       crossing, where the bcs capacitors raise the summing-node floor (phi1 term 141.3 uV).
    * - V2
      - Saturation margin 25.0 mV at tt, 25.3 at ff_cold, -2.8 at ss_hot and -22.0 at the
        crossing, against 30 mV.
@@ -190,7 +192,8 @@ clean-clone CI run of 2026-12-25 (configured netlists, the OTA core extracted).
      - Row startup_mismatch, 3 seeds at every corner from 5 powered-down cycles, each sample
        within 1.8 mV of the run's settled sample (which must lie within 24 mV of 4 x input and
        hold still over the last five cycles) and the output common mode within 20 mV of vcm,
-       at most 20 cycles: STARTUP_MISMATCH. The first-sample figure stays open
+       at most 20 cycles: 7 to 13 cycles at tt, 7 to 12 at ss_hot, 5 to 14 at ff_cold and 9 to
+       13 at ss_cold in the CI run (extracted core). The first-sample figure stays open
        (output_cm_mismatch on the pending list).
    * - V4
      - Settling 37.7 ns at ss_hot leaves little for extraction.
@@ -208,7 +211,8 @@ clean-clone CI run of 2026-12-25 (configured netlists, the OTA core extracted).
        reaches -135 degrees above its unity-gain frequency.
      - Rows boost_window_low and boost_window_high, at least 1 at every corner. Before the
        changes, at tt: closed loop 39.6 MHz, boosters 169 and 181 MHz, pole 2346 MHz (ratios
-       4.27 and 13.0). Extracted: EXTRACTED_WINDOW
+       4.27 and 13.0). Extracted, in the CI run: window_low 2.37 at tt and 2.29 at worst (ff_cold), window_high
+       24.6 at tt and 19.2 at worst (ss_cold).
    * - X1
      - At the sf crossing (1.2 V, 27 C) the settling bench's falling step settled at
        -279.3 mV against -300 mV, because vcmi sits near 0.65 V and the slow NMOS summing-node

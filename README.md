@@ -33,7 +33,7 @@ start of phi1, and both plates are then reset to vcm.
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-25 (`make test` on commit CI_COMMIT). The rows of
+Figures from the clean-clone CI run of 2026-12-25 (`make test` on commit 199a9ba). The rows of
 `signoff/wattsense.toml` ran on the extracted OTA core, with every other block as its
 schematic. The rows of `signoff/operating.toml` ran on the schematic of every block, because
 they read devices by name. Corners: tt, ss_hot, ff_cold and ss_cold of the specification;
@@ -56,7 +56,7 @@ Mismatch rows use the kit's fixed seeds. A row that is not met, or not built, st
 | noise, input-referred, estimated from kT/C and .noise | at most 170 uV | 139.9 uV | 157.0 uV (ss_hot) | met | extracted |
 | offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -3.88 to +4.14 mV | (tt only) | met | extracted |
 | power | at most 1.5 mW | 1.196 mW | (tt only) | met | extracted |
-| startup from 20 powered-down cycles | at most 20 cycles | STARTUP_TT | STARTUP_WORST | met | extracted |
+| startup from 20 powered-down cycles | at most 20 cycles | 9 | 11 (ss_cold) | met | extracted |
 | model_agreement | -0.1 to 0.1 pp | not built | | pending | model |
 | logic_errors, logic_checks, logic_reset | 0 errors, at least 100 checks, 0 unknowns | not built | | pending | logic bench |
 | flow_setup, flow_hold, flow_violations | slack at least 0 ns, 0 violations | not built | | pending | flow |
@@ -66,7 +66,16 @@ The project's own rows, from the same run:
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
 |---|---|---|---|---|---|
-PROJECT_ROWS
+| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.208 % FS | 0.242 % FS (ff_cold) | met | extracted |
+| boost_window_low, slower boost loop over the closed loop | at least 1 | 2.37 | 2.29 (ff_cold) | met | extracted |
+| boost_window_high, non-dominant pole over the faster boost loop | at least 1 | 24.6 | 19.2 (ss_cold) | met | extracted |
+| startup_mismatch, wake-up from 5 powered-down cycles, 3 seeds | at most 20 cycles | 13 | 14 (ff_cold) | met | extracted |
+| noise_fast_hot, noise at ff, bcs, 1.08 V, 105 C | at most 170 uV | (one case) | 168.3 uV | met | extracted |
+| headroom, least Vds - Vdsat of the output branches and boosters | at least 30 mV | 54.0 mV | 9.8 mV (ss_hot) | missed, pending | schematic |
+| cascode_current, least rising cascode current in a 75 mV step | at least 30 uA | 46.7 uA | 41.6 uA (ff_cold) | met | schematic |
+| cascode_current_82, the same in an 82 mV step | at least 30 uA | 40.2 uA | 35.0 uA (ff_cold) | met | schematic |
+| step_error, each settled 300 mV step against 4 x 75 mV | -0.5 to 0.5 % | -0.020 % | -0.079 % (ff_hot) | met | schematic |
+| reset_gm_ron, output clamp in phi1, every seed of 30 | at most 0.3 | 0.048 | 0.52 (ss_cold) | missed, pending | schematic |
 
 ![The staircase at tt: the ADC sample against four times the input, and each cycle's error](doc/staircase_tt.png)
 
@@ -260,7 +269,8 @@ space, and the two edges overlap by more than the rule's run. A pair is counted 
 rule that measures it. The kit's deck runs these rules as a shielded check against the layer's
 own wide pieces, which drops two wide lines facing each other, and the kit's LU.b check flags
 only an N+ area with no tie in reach at all; this measurement counts such a pair and gives the
-farthest point. On the drawn core it reads LAYOUT_RULES.
+farthest point. On the drawn core the CI run of 2026-12-25 read an LU.b reach of 11.54 um, and 3 wide-metal pairs
+measured with none too close.
 
 The measurement stops with a message and prints no figures for a missing or unreadable file, a
 file with no top cell, a file with nothing on Activ or on Metal1 to TopMetal2, an N+ area
