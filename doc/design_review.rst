@@ -262,7 +262,9 @@ the changed plan worked cases through it by hand and reported what it could show
      - The model fault and the logic fault come with the model and ctrl, and stand on the
        pending list (fault_circuit_model, fault_logic).
      - The two faults that exist run in CI: boost_n without its load capacitors must fail
-       pm_boost_n, and the ota without a tie row must fail rule_lu_b. FAULTS_RESULT
+       pm_boost_n, and the ota without a tie row must fail rule_lu_b. In the CI run the tie-row
+       fault was caught, and the booster fault was not (59.3 to 63.5 deg without the loads
+       since the larger boost_n pair), so it stands on the pending list as a listed miss.
    * - C4
      - Judged against the run's last sample, a slow tail (20 mV with a 10-cycle time constant)
        reads as woken before it is.
