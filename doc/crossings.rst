@@ -115,3 +115,51 @@ p1eb; a copy of the same run with it gave -298.5 mV. The case is kept as the cor
 
 The fast-hot crossing is the noisiest case found, so the configuration holds noise there too
 (row noise_fast_hot). Its saturation margin is the corner ff_hot of ``signoff/operating.toml``.
+
+Second pass
+-----------
+
+Run on commit e80c6f0, the lower-noise OTA with the summing-node switch fix, as ``signoff sim
+sweeps/crossings.toml ota_ac pm_boost_n pm_boost_p pm_cm --corner ... --schematic``. Every block
+worked at every crossing and every row that these benches judge was met. The settling and
+startup benches were not run again on this circuit at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 14
+
+   * - Crossing
+     - dc_gain (dB)
+     - pm_cm (deg)
+     - pm_boost_n (deg)
+     - pm_boost_p (deg)
+   * - x_ff_hot_low
+     - 85.5
+     - 104.9
+     - 76.0
+     - 74.1
+   * - x_ss_cold_high
+     - 97.7
+     - 102.5
+     - 75.5
+     - 69.2
+   * - x_ss_bcs
+     - 84.9
+     - 105.5
+     - 75.9
+     - 73.6
+   * - x_ff_wcs
+     - 96.0
+     - 103.2
+     - 75.6
+     - 71.1
+   * - x_sf
+     - 94.3
+     - 102.9
+     - 75.4
+     - 71.6
+   * - x_fs
+     - 94.1
+     - 102.9
+     - 75.7
+     - 71.7
