@@ -86,7 +86,9 @@ above (extracted core).
 Open, and on `signoff/pending` with their figures: the 30 mV saturation margin of the output
 branches, 9.8 mV at ss_hot and 12.8 mV at ff_hot (four recorded attempts); the output clamp's
 gm Ron at ss_cold, 0.52 on one seed of 30 with the larger input pair; and the output common
-mode of the first samples after a preset start under mismatch. Not built yet: the control logic
+mode of the first samples after a preset start under mismatch; the planted booster fault, which
+no row catches since the larger booster (a listed miss); and the CI time of 87 minutes against
+its 30 minute aim. Not built yet: the control logic
 `ctrl` with its flow, the real-number model, and the model and logic faults.
 
 ## Budget
