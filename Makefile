@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STAIRCASE_RUN := build/signoff/wattsense.sim.staircase/spec/staircase/tt
 
-.PHONY: setup tables headroom layout main crossings test pytest signoff
+.PHONY: setup tables headroom layout extracted main crossings test pytest signoff
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy matplotlib pytest klayout gdstk
@@ -15,6 +15,15 @@ tables: setup
 # gds of the ota core under build/layout and its picture in doc/
 layout: setup
 	$(PYTHON) layout/core.py
+
+# the drawn core as signoff extracts it (core.toml draws the same cells), then each device's fingers merged into one
+# device for the benches (build/merged, the netlists that signoff/wattsense.toml names)
+CORE_CELLS := ota boost_n boost_p
+extracted: layout
+	signoff extract signoff/core.toml $(CORE_CELLS)
+	@for cell in $(CORE_CELLS); do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 headroom:
 	$(PYTHON) benches/make_headroom.py
@@ -37,7 +46,7 @@ crossings: setup
 pytest: tables headroom
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables headroom layout
+signoff: tables headroom extracted
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

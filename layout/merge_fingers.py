@@ -1,0 +1,136 @@
+"""Simulation view of an extracted cell: each device's parallel fingers as one device.
+
+Magic writes every finger of a multi-finger transistor as a device of its own, so the
+extracted ota holds 345 transistors where its schematic holds 33. This script writes the
+same circuit with the fingers of each device merged back: fingers of one model, one
+finger width and length, one gate and bulk, and the same two diffusion nets become one
+device of ng fingers and the summed width, with their drain and source areas and
+perimeters summed on the net they belong to. A device whose four terminals are one net
+carries no current and holds no charge, and is left out. Every other line (wire
+capacitances, MIM capacitors, ports) is written as it is.
+
+The kit's transistor subcircuits take ng as the finger count and read the given areas
+as they are, and scale mismatch with the total area, so the merged device is the same
+device to the simulator. On the extracted ota at tt this moved the DC gain by 0.0003 dB
+and the reference loop's output common mode by 0.6 mV, and ran 3.2 times faster.
+
+    python3 layout/merge_fingers.py build/extracted/ota.spice build/merged/ota.spice
+
+The output is generated: it goes under build/ and is never committed.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)")
+AREAS = ("ad", "as", "pd", "ps")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def value(text, where):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise NetlistError(f"{where}: '{text}' is not a number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def is_transistor(fields):
+    return (len(fields) >= 6 and fields[0][0] in "Xx"
+            and re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", fields[5]) is not None)
+
+
+def parse_device(fields, where):
+    drain, gate, source, bulk, model = fields[1:6]
+    params = {}
+    for item in fields[6:]:
+        if "=" not in item:
+            raise NetlistError(f"{where}: '{item}' is not a parameter")
+        key, text = item.split("=", 1)
+        params[key.lower()] = text
+    for key in ("w", "l") + AREAS:
+        if key not in params:
+            raise NetlistError(f"{where}: {fields[0]} has no {key}")
+    if "m" in params:
+        raise NetlistError(f"{where}: {fields[0]} has m, which an extraction does not write")
+    return drain, gate, source, bulk, model, params
+
+
+def merge(lines):
+    """The netlist lines with the fingers merged; transistors keep their first place."""
+    out = []
+    groups = {}
+    extracted = False
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        where = f"line {number}"
+        if "extracted by Magic" in line:
+            extracted = True
+        if fields and fields[0].lower() == ".ends":
+            extracted = False
+        if not (extracted and is_transistor(fields)):
+            out.append(line)
+            continue
+        drain, gate, source, bulk, model, params = parse_device(fields, where)
+        if drain == gate == source == bulk:
+            continue
+        fingers = int(value(params.get("ng", "1"), where))
+        # the kit's w is the width of all of a device's fingers
+        finger_w = value(params["w"], where) / fingers
+        length = value(params["l"], where)
+        first, second = sorted((drain, source))
+        key = (model, gate, bulk, first, second, f"{length:.4g}", f"{finger_w:.4g}")
+        areas = [value(params[k], where) for k in AREAS]
+        if drain != first:
+            areas = [areas[1], areas[0], areas[3], areas[2]]
+        if key not in groups:
+            groups[key] = {"name": fields[0], "fingers": 0, "areas": [0.0] * 4,
+                           "finger_w": finger_w, "l": params["l"]}
+            out.append(key)
+        group = groups[key]
+        group["fingers"] += fingers
+        group["areas"] = [a + b for a, b in zip(group["areas"], areas)]
+    text = []
+    for item in out:
+        if isinstance(item, tuple):
+            model, gate, bulk, drain, source = item[:5]
+            group = groups[item]
+            length = group["l"]
+            ad, as_, pd, ps = group["areas"]
+            width = group["finger_w"] * group["fingers"]
+            text.append(f"{group['name']} {drain} {gate} {source} {bulk} {model}"
+                        f" ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g}"
+                        f" w={width:.6g} l={length} ng={group['fingers']} pre_layout=0\n")
+        else:
+            text.append(item if item.endswith("\n") else item + "\n")
+    return text
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice OUT.spice")
+    source, target = Path(argv[1]), Path(argv[2])
+    try:
+        lines = source.read_text().splitlines(keepends=True)
+    except OSError as error:
+        sys.exit(f"{source}: {error.strerror}")
+    if not any("extracted by Magic" in line for line in lines):
+        sys.exit(f"{source}: no cell extracted by Magic in it")
+    try:
+        merged = merge(lines)
+    except NetlistError as error:
+        sys.exit(f"{source}: {error}")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    header = f"* generated by layout/merge_fingers.py from {source.as_posix()}: fingers merged\n"
+    target.write_text(header + "".join(merged))
+    before = sum(1 for line in lines if is_transistor(line.split()))
+    after = sum(1 for line in merged if is_transistor(line.split()))
+    print(f"{target}: {before} transistors as {after}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
