@@ -1,18 +1,19 @@
 """Simulation view of an extracted cell: each device's parallel fingers as one device.
 
 Magic writes every finger of a multi-finger transistor as a device of its own, so the
-extracted ota holds 345 transistors where its schematic holds 33. This script writes the
+extracted ota holds 344 transistors where its schematic holds 18. This script writes the
 same circuit with the fingers of each device merged back: fingers of one model, one
 finger width and length, one gate and bulk, and the same two diffusion nets become one
-device of ng fingers and the summed width, with their drain and source areas and
-perimeters summed on the net they belong to. A device whose four terminals are one net
-carries no current and holds no charge, and is left out. Every other line (wire
-capacitances, MIM capacitors, ports) is written as it is.
+finger with m, the finger count, and the mean of their drain and source areas and
+perimeters on the net they belong to, so that m times each is their sum. A device whose
+four terminals are one net carries no current and holds no charge, and is left out.
+Every other line (wire capacitances, MIM capacitors, ports) is written as it is.
 
-The kit's transistor subcircuits take ng as the finger count and read the given areas
-as they are, and scale mismatch with the total area, so the merged device is the same
-device to the simulator. On the extracted ota at tt this moved the DC gain by 0.0003 dB
-and the reference loop's output common mode by 0.6 mV, and ran 3.2 times faster.
+m and not ng: the kit's subcircuits pass m to the PSP model as its multiplier, which
+scales every current and charge of one finger, and scale mismatch with m times the
+finger's area, as for the fingers apart. ng instead lets PSP share the fingers' edges,
+and gave 17 percent less gate capacitance than the same fingers apart (206 against
+250 fF for 28 fingers of 4 by 0.26 um at tt); with m the two agree to the last digit.
 
     python3 layout/merge_fingers.py build/extracted/ota.spice build/merged/ota.spice
 
@@ -55,8 +56,10 @@ def parse_device(fields, where):
     for key in ("w", "l") + AREAS:
         if key not in params:
             raise NetlistError(f"{where}: {fields[0]} has no {key}")
-    if "m" in params:
-        raise NetlistError(f"{where}: {fields[0]} has m, which an extraction does not write")
+    for key in ("m", "ng"):
+        if key in params and params[key] != "1":
+            raise NetlistError(f"{where}: {fields[0]} has {key}={params[key]}, "
+                               "which Magic does not write")
     return drain, gate, source, bulk, model, params
 
 
@@ -78,9 +81,7 @@ def merge(lines):
         drain, gate, source, bulk, model, params = parse_device(fields, where)
         if drain == gate == source == bulk:
             continue
-        fingers = int(value(params.get("ng", "1"), where))
-        # the kit's w is the width of all of a device's fingers
-        finger_w = value(params["w"], where) / fingers
+        finger_w = value(params["w"], where)
         length = value(params["l"], where)
         first, second = sorted((drain, source))
         key = (model, gate, bulk, first, second, f"{length:.4g}", f"{finger_w:.4g}")
@@ -92,7 +93,7 @@ def merge(lines):
                            "finger_w": finger_w, "l": params["l"]}
             out.append(key)
         group = groups[key]
-        group["fingers"] += fingers
+        group["fingers"] += 1
         group["areas"] = [a + b for a, b in zip(group["areas"], areas)]
     text = []
     for item in out:
@@ -100,11 +101,11 @@ def merge(lines):
             model, gate, bulk, drain, source = item[:5]
             group = groups[item]
             length = group["l"]
-            ad, as_, pd, ps = group["areas"]
-            width = group["finger_w"] * group["fingers"]
+            count = group["fingers"]
+            ad, as_, pd, ps = (total / count for total in group["areas"])
             text.append(f"{group['name']} {drain} {gate} {source} {bulk} {model}"
                         f" ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g}"
-                        f" w={width:.6g} l={length} ng={group['fingers']} pre_layout=0\n")
+                        f" w={group['finger_w']:.6g} l={length} ng=1 m={count} pre_layout=0\n")
         else:
             text.append(item if item.endswith("\n") else item + "\n")
     return text

@@ -35,27 +35,23 @@ def test_fingers_on_the_same_nets_merge_with_their_areas(tmp_path):
     merged = devices(out)
     nets, params = merged["X0"]
     assert nets == ["a", "g", "vss", "vss", "sg13_lv_nmos"]
-    assert params["ng"] == 2
-    assert params["w"] == pytest.approx(4e-6)
+    # one finger, twice: m multiplies every current and charge of the finger
+    assert params["m"] == 2 and params["ng"] == 1
+    assert params["w"] == pytest.approx(2e-6)
     # X1 is drawn the other way round: its source area belongs to net a
-    assert params["ad"] == pytest.approx(1e-12 + 1e-12)
-    assert params["as"] == pytest.approx(2e-12 + 3e-12)
-    assert params["pd"] == pytest.approx(4e-6 + 4e-6)
-    assert params["ps"] == pytest.approx(6e-6 + 8e-6)
+    assert 2 * params["ad"] == pytest.approx(1e-12 + 1e-12)
+    assert 2 * params["as"] == pytest.approx(2e-12 + 3e-12)
+    assert 2 * params["pd"] == pytest.approx(4e-6 + 4e-6)
+    assert 2 * params["ps"] == pytest.approx(6e-6 + 8e-6)
     assert "X1" not in merged
 
 
-@pytest.mark.parametrize("name", ["X2", "X3", "X4", "X8"])
+@pytest.mark.parametrize("name", ["X2", "X3", "X4"])
 def test_other_nets_length_or_finger_width_stay_apart(tmp_path, name):
     result, out = run("fingers.spice", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert name in devices(out)
-
-
-def test_a_finger_of_a_two_finger_device_is_half_its_width(tmp_path):
-    result, out = run("fingers.spice", tmp_path)
-    nets, params = devices(out)["X8"]
-    assert params["ng"] == 2 and params["w"] == pytest.approx(2e-6)
+    nets, params = devices(out)[name]
+    assert params["m"] == 1
 
 
 def test_only_a_device_on_one_net_is_left_out(tmp_path):
@@ -79,6 +75,7 @@ def test_other_lines_are_kept_as_written(tmp_path):
     ("no_area.spice", "has no ad"),
     ("garbled.spice", "'2q' is not a number"),
     ("schematic.spice", "no cell extracted by Magic"),
+    ("ng.spice", "has ng=2, which Magic does not write"),
     ("missing.spice", "No such file"),
 ])
 def test_a_netlist_it_cannot_read_fails(tmp_path, case, says):

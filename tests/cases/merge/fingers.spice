@@ -9,7 +9,6 @@ X4 a g vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=3u l=0.5u pre_layout=0
 X5 vss vss vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u pre_layout=0
 X6 vdd g a vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u pre_layout=0
 X7 vdd vdd vdd vss sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u pre_layout=0
-X8 a g vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u ng=2 pre_layout=0
 X9 a b cap_cmim l=10u w=10u
 C0 a vss 1.5e-15
 C1 g b 2f
