@@ -1,7 +1,7 @@
 """Simulation view of an extracted cell: each device's parallel fingers as one device.
 
 Magic writes every finger of a multi-finger transistor as a device of its own, so the
-extracted ota holds 344 transistors where its schematic holds 18. This script writes the
+extracted ota holds 344 transistors where its schematic holds 19. This script writes the
 same circuit with the fingers of each device merged back: fingers of one model, one
 finger width and length, one gate and bulk, and the same two diffusion nets become one
 finger with m, the finger count, and the mean of their drain and source areas and
