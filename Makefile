@@ -36,12 +36,13 @@ main: setup
 	$(PYTHON) -m wattsense.plot staircase $(STAIRCASE_RUN) build/staircase_tt.png
 	@echo "plot: build/staircase_tt.png"
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# each block's shortest bench at the crossings of the specification's ranges, outside CI,
+# on the extracted core
 CROSSINGS := x_ff_hot_low,x_ss_cold_high,x_ss_bcs,x_ff_wcs,x_sf,x_fs
 CROSSING_BENCHES := ota_ac pm_boost_n pm_boost_p pm_cm settling startup
 JOBS ?= 3
-crossings: setup
-	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic -j $(JOBS) --out build/crossings
+crossings: extracted
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 pytest: tables headroom
 	$(PYTHON) -m pytest -q tests

@@ -4,8 +4,9 @@ Crossings
 The four corners of the specification take each range at one end together with the others.
 Before the corners count as closed, each block's shortest bench was run once, outside CI, at the
 crossings that the ranges allow. The crossings are corners of ``sweeps/crossings.toml``, which
-includes the models configuration, and ``make crossings`` runs them all on the schematic of
-every block.
+includes the models configuration. ``make crossings`` runs them all on the extracted core (its
+fingers merged) with every other block as its schematic; the first two passes below ran with
+``--schematic``, before the merged netlist made the extracted core as quick to simulate.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +123,7 @@ Second pass
 Run on commit e80c6f0, the lower-noise OTA with the summing-node switch fix, as ``signoff sim
 sweeps/crossings.toml ota_ac pm_boost_n pm_boost_p pm_cm --corner ... --schematic``. Every block
 worked at every crossing and every row that these benches judge was met. The settling and
-startup benches were not run again on this circuit at the crossings.
+startup benches were not run again on this circuit at the crossings in this pass; the third pass ran them.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +164,57 @@ startup benches were not run again on this circuit at the crossings.
      - 102.9
      - 75.7
      - 71.7
+
+Third pass
+----------
+
+Run on commit e06e255, the final circuit with the drawn core extracted and its fingers merged
+(``make extracted``), as ``signoff sim sweeps/crossings.toml settling startup --corner ...``
+without ``--schematic``, so the OTA core is the extracted one and every other block its
+schematic. It repeats the two benches that the second pass left out. Every block worked at
+every crossing and every row that these benches judge was met: settling at most 31.8 ns against
+40 ns, wake-up at most 11 cycles against 20, and each settled step within 0.28 % of
+4 x 75 mV (the step_error row of ``signoff/operating.toml`` allows 0.5 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 28 14 14 14
+
+   * - Crossing
+     - settling: zero, rising, falling (mV)
+     - settling (ns)
+     - step error (%)
+     - startup (cycles)
+   * - x_ff_hot_low
+     - -0.38, +299.18, -300.00
+     - 28.0
+     - -0.273
+     - 4
+   * - x_ss_cold_high
+     - -0.21, +299.63, -300.27
+     - 28.6
+     - -0.123
+     - 11
+   * - x_ss_bcs
+     - -0.12, +299.52, -300.06
+     - 31.8
+     - -0.159
+     - 5
+   * - x_ff_wcs
+     - -0.41, +299.45, -300.43
+     - 28.0
+     - -0.182
+     - 11
+   * - x_sf
+     - -0.31, +299.51, -300.22
+     - 28.5
+     - -0.163
+     - 9
+   * - x_fs
+     - -0.27, +299.55, -300.29
+     - 28.5
+     - -0.150
+     - 9
+
+The fall at x_sf now settles to -300.22 mV (-279.30 mV in the first pass, before the summing-node
+switch had its PMOS partner).

@@ -240,6 +240,16 @@ lies outside the core, so it is in `netlist/wattsense.spice` (and in the copy of
 in `benches/amplify.inc`). `signoff/wattsense.toml` gives the three cells a layout key, so every
 bench of that configuration simulates the extracted core.
 
+Magic writes each finger as a device of its own (344 transistors in the ota against 19 in its
+schematic). `make extracted` runs `signoff extract` on the drawn cells and then
+`layout/merge_fingers.py`, which writes each device's parallel fingers back as one finger with m,
+their count, keeping every extracted wire capacitance; `signoff/wattsense.toml` names these
+netlists as the cells' `extracted` views, which signoff matches against the schematic and holds
+against Magic's capacitance. They simulate about three times faster; on the deck of the planted
+booster fault at ff_cold the loop crossed unity at 256.06 MHz with them and 256.05 MHz with
+Magic's netlist, both at 59.32 deg (doc/notes/merged-fingers.md, where a first cut with ng lost
+17 % of the gate capacitance). `signoff/core.toml` simulates Magic's netlist as it is.
+
 ### Layout rules
 
 `python3 -m wattsense.layout_rules GDS [GDS ...]` measures two of the kit's rules on the drawn
@@ -280,12 +290,13 @@ without a tie in its top cell, or a run with no N+ area outside NWell.
 
 ### Planted faults
 
-Two planted faults run in CI as `[[fault]]` entries of `signoff/wattsense.toml`. Each is a patch
-in `tests/faults/` that signoff applies to a copy of the project before `make layout`.
+Three planted faults run in CI as `[[fault]]` entries of `signoff/wattsense.toml`. Each is a patch
+in `tests/faults/` that signoff applies to a copy of the project before `make extracted`.
 
 | Patch | What it plants | Must fail |
 |---|---|---|
 | boost_n_load_cap.patch | boost_n drawn and netlisted without its two 140 fF output loads | pm_boost_n; a listed miss since the larger booster (59.3 to 63.5 deg without the loads) |
+| ota_diff_cap_dropped.patch | the ota's 0.47 pF capacitor between its outputs left out of its netlist and layout | noise_fast_hot (175.8 uV by `signoff sim ... noise --corner ff_cold` on a patched copy, extracted) |
 | ota_tie_row_dropped.patch | the substrate tie row between the folding sinks and the NMOS cascodes left out of the ota | rule_lu_b (caught: 29.6 um) |
 
 ## Running
@@ -300,7 +311,7 @@ Three configurations are judged:
 
 | Configuration | Kind | Netlists | Rows |
 |---|---|---|---|
-| `signoff/wattsense.toml` | models | the OTA core extracted, every other block as its schematic | every locked row of the specification, and the project's main_mismatch, boost_window_low, boost_window_high, startup_mismatch and noise_fast_hot; the layout-rule bench; both planted faults |
+| `signoff/wattsense.toml` | models | the OTA core extracted (fingers merged), every other block as its schematic | every locked row of the specification, and the project's main_mismatch, boost_window_low, boost_window_high, startup_mismatch and noise_fast_hot; the layout-rule bench; three planted faults |
 | `signoff/operating.toml` | models | every block as its schematic | rows read from devices by name, which an extracted netlist renumbers: headroom, cascode_current, cascode_current_82, reset_gm_ron, and step_error; corners of the specification plus ff_hot and sf |
 | `signoff/core.toml` | analog | the three drawn cells | DRC, LVS, extraction, and one open-loop gain row on each cell alone |
 
@@ -308,6 +319,7 @@ Three configurations are judged:
 |---|---|
 | `make main` | the 100-cycle staircase at typical, printing each cycle's input, sample and error, and writing `build/staircase_tt.png` |
 | `make layout` | draws the OTA core into `build/layout/` and its picture into `doc/core_layout.png` |
+| `make extracted` | extracts the drawn core with `signoff extract` and merges each device's fingers into `build/merged/`, the netlists that the benches simulate |
 | `make crossings` | each block's shortest bench at the six crossings of `sweeps/crossings.toml`, outside CI (see `doc/crossings.rst`) |
 | `make test` | rebuilds the gm/ID tables, runs the Python tests, draws the OTA core, runs `signoff run` on each configuration in `signoff/` and prints the pending list |
 
