@@ -144,7 +144,10 @@ First whole circuit
 The first whole circuit was read again from its netlists and a clean-clone CI run, with the
 settling waveforms and the gain bench's seeds, and the fast-hot crossing was run once outside
 CI. Schematic figures name their ``signoff sim`` run, and figures of the drawn core come from the
-clean-clone CI run of 2026-12-25 (configured netlists, the OTA core extracted).
+clean-clone CI run of 2026-12-25 on commit 3a77a85 (configured netlists, the OTA core
+extracted with its fingers merged into one device each; against the CI run on 199a9ba, with
+Magic's netlist, no row without mismatch moved by more than 0.4 % of its figure (main_corners
+0.1562 against 0.1556 % FS), and the mismatch rows drew new values).
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +195,7 @@ clean-clone CI run of 2026-12-25 (configured netlists, the OTA core extracted).
      - Row startup_mismatch, 3 seeds at every corner from 5 powered-down cycles, each sample
        within 1.8 mV of the run's settled sample (which must lie within 24 mV of 4 x input and
        hold still over the last five cycles) and the output common mode within 20 mV of vcm,
-       at most 20 cycles: 7 to 13 cycles at tt, 7 to 12 at ss_hot, 5 to 14 at ff_cold and 9 to
+       at most 20 cycles: 10 to 13 cycles at tt, 9 to 12 at ss_hot, 8 to 14 at ff_cold and 11 to
        13 at ss_cold in the CI run (extracted core). The first-sample figure stays open
        (output_cm_mismatch on the pending list).
    * - V4
@@ -261,10 +264,12 @@ the changed plan worked cases through it by hand and reported what it could show
      - faults
      - The model fault and the logic fault come with the model and ctrl, and stand on the
        pending list (fault_circuit_model, fault_logic).
-     - The two faults that exist run in CI: boost_n without its load capacitors must fail
-       pm_boost_n, and the ota without a tie row must fail rule_lu_b. In the CI run the tie-row
-       fault was caught, and the booster fault was not (59.3 to 63.5 deg without the loads
-       since the larger boost_n pair), so it stands on the pending list as a listed miss.
+     - Three faults run in CI: boost_n without its load capacitors must fail pm_boost_n, the
+       ota without its differential load capacitor must fail noise_fast_hot, and the ota
+       without a tie row must fail rule_lu_b. In the CI run on 3a77a85 the capacitor fault was
+       caught (175.8 uV) and the tie-row fault too (29.6 um), and the booster fault was not
+       (59.3 to 63.5 deg without the loads since the larger boost_n pair), so it stands on the
+       pending list as a listed miss.
    * - C4
      - Judged against the run's last sample, a slow tail (20 mV with a 10-cycle time constant)
        reads as woken before it is.

@@ -33,9 +33,10 @@ start of phi1, and both plates are then reset to vcm.
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-25 (`make test` on commit 199a9ba). The rows of
-`signoff/wattsense.toml` ran on the extracted OTA core, with every other block as its
-schematic. The rows of `signoff/operating.toml` ran on the schematic of every block, because
+Figures from the clean-clone CI run of 2026-12-25 (`make test` on commit 3a77a85). The rows of
+`signoff/wattsense.toml` ran on the extracted OTA core, its fingers merged by
+`layout/merge_fingers.py`, with every other block as its schematic (signoff's own table calls
+these rows schematic, since each bench holds schematic blocks too). The rows of `signoff/operating.toml` ran on the schematic of every block, because
 they read devices by name. Corners: tt, ss_hot, ff_cold and ss_cold of the specification;
 `signoff/operating.toml` adds ff_hot (ff, bcs passives, 1.08 V, 105 C) and sf (1.2 V, 27 C).
 Mismatch rows use the kit's fixed seeds. A row that is not met, or not built, stands in
@@ -47,14 +48,14 @@ Mismatch rows use the kit's fixed seeds. A row that is not met, or not built, st
 | main_corners, staircase worst cycle error | at most 0.6 % FS | 0.107 % FS | 0.156 % FS (ff_cold) | met | extracted |
 | settling to 0.1 % | at most 40 ns | 28.5 ns | 35.8 ns (ss_hot) | met | extracted |
 | settling_stretch (gates nothing) | at most 20 ns | 28.5 ns | 35.8 ns (ss_hot) | missed, stretch | extracted |
-| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.234 to +0.146 % | -0.299 % (ff_cold) | met | extracted |
+| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.236 to +0.159 % | -0.306 % (ff_cold) | met | extracted |
 | dc_gain | at least 75 dB | 94.1 dB | 87.3 dB (ss_hot) | met | extracted |
 | pm_diff | at least 55 deg | 88.5 deg | 87.8 deg (ff_cold) | met | extracted |
 | pm_cm | at least 55 deg | 103.7 deg | 101.5 deg (ss_cold) | met | extracted |
 | pm_boost_n | at least 55 deg | 74.6 deg | 72.8 deg (ff_cold) | met | extracted |
 | pm_boost_p | at least 55 deg | 64.6 deg | 64.1 deg (ss_cold) | met | extracted |
 | noise, input-referred, estimated from kT/C and .noise | at most 170 uV | 139.9 uV | 157.0 uV (ss_hot) | met | extracted |
-| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -3.88 to +4.14 mV | (tt only) | met | extracted |
+| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -4.95 to +5.65 mV | (tt only) | met | extracted |
 | power | at most 1.5 mW | 1.196 mW | (tt only) | met | extracted |
 | startup from 20 powered-down cycles | at most 20 cycles | 9 | 11 (ss_cold) | met | extracted |
 | model_agreement | -0.1 to 0.1 pp | not built | | pending | model |
@@ -66,7 +67,7 @@ The project's own rows, from the same run:
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
 |---|---|---|---|---|---|
-| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.208 % FS | 0.242 % FS (ff_cold) | met | extracted |
+| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.143 % FS | 0.147 % FS (ff_cold) | met | extracted |
 | boost_window_low, slower boost loop over the closed loop | at least 1 | 2.37 | 2.29 (ff_cold) | met | extracted |
 | boost_window_high, non-dominant pole over the faster boost loop | at least 1 | 24.6 | 19.2 (ss_cold) | met | extracted |
 | startup_mismatch, wake-up from 5 powered-down cycles, 3 seeds | at most 20 cycles | 13 | 14 (ff_cold) | met | extracted |
@@ -87,7 +88,7 @@ Open, and on `signoff/pending` with their figures: the 30 mV saturation margin o
 branches, 9.8 mV at ss_hot and 12.8 mV at ff_hot (four recorded attempts); the output clamp's
 gm Ron at ss_cold, 0.52 on one seed of 30 with the larger input pair; and the output common
 mode of the first samples after a preset start under mismatch; the planted booster fault, which
-no row catches since the larger booster (a listed miss); and the CI time of 87 minutes against
+no row catches since the larger booster (a listed miss); and the CI time of 32 minutes against
 its 30 minute aim. Not built yet: the control logic
 `ctrl` with its flow, the real-number model, and the model and logic faults.
 
@@ -291,12 +292,13 @@ without a tie in its top cell, or a run with no N+ area outside NWell.
 ### Planted faults
 
 Three planted faults run in CI as `[[fault]]` entries of `signoff/wattsense.toml`. Each is a patch
-in `tests/faults/` that signoff applies to a copy of the project before `make extracted`.
+in `tests/faults/` that signoff applies to a copy of the project before `make extracted`. The
+figures are from the CI run on commit 3a77a85 (extracted).
 
 | Patch | What it plants | Must fail |
 |---|---|---|
 | boost_n_load_cap.patch | boost_n drawn and netlisted without its two 140 fF output loads | pm_boost_n; a listed miss since the larger booster (59.3 to 63.5 deg without the loads) |
-| ota_diff_cap_dropped.patch | the ota's 0.47 pF capacitor between its outputs left out of its netlist and layout | noise_fast_hot (175.8 uV by `signoff sim ... noise --corner ff_cold` on a patched copy, extracted) |
+| ota_diff_cap_dropped.patch | the ota's 0.47 pF capacitor between its outputs left out of its netlist and layout | noise_fast_hot (caught: 175.8 uV) |
 | ota_tie_row_dropped.patch | the substrate tie row between the folding sinks and the NMOS cascodes left out of the ota | rule_lu_b (caught: 29.6 um) |
 
 ## Running
@@ -327,15 +329,14 @@ They install the Python packages they use with pip. On a machine without make or
 installs them with apt-get before it calls `make test`.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone on this
-8-core machine with an empty HOME, the CI run of 2026-12-25 (commit 199a9ba) took 5234 s (87
-minutes), of which `signoff/wattsense.toml` took 4527 s for its rows and 214 s for its faults.
-A crossing run at the lowest priority shared the machine for its first 45 minutes. That is
-nearly three times the 30 minute aim, and it stands on the pending list (ci_time). The long poles
-are the extracted core, whose fingers simulate as separate devices (about twice the run time of
-the schematic), the 120 gain runs, the four 100-cycle staircases (about 27 minutes each) and the
-24 mismatch and wake-up runs. The run ended in SIGNOFF FAIL, because the planted fault
-boost_n_load_cap was no longer caught; that fault now stands on the pending list as a listed
-miss, so the same run ends in SIGNOFF OPEN.
+8-core machine with an empty HOME and nothing else running, the CI run of 2026-12-25 on commit
+3a77a85 took 1918 s (32 minutes) and ended in SIGNOFF OPEN with exit 0: `signoff/core.toml`
+about 35 s, `signoff/operating.toml` about 400 s, and `signoff/wattsense.toml` 1350 s for its
+rows and 128 s for its three faults. That is 2 minutes over the 30 minute aim, and it stands on
+the pending list (ci_time). The earlier run on commit 199a9ba, with Magic's netlist finger by
+finger, took 5234 s. The longest benches are now the 120 gain runs (2855 s of run time in all),
+the four 100-cycle staircases (up to 391 s each), the 12 wake-up runs under mismatch (1445 s) and
+the 120 output-clamp runs of `signoff/operating.toml` (1800 s).
 
 ## Documents
 

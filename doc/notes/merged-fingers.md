@@ -43,3 +43,9 @@ Runs of the same deck with Magic's netlist and with the merged one (m), this mac
 
 Under mismatch the draws differ, since a seed draws once for each device and there are fewer
 devices; each merged device draws from the spread of its whole area, as its fingers' mean does.
+
+The clean-clone CI run on commit 3a77a85, the first with the merged netlists, took 1918 s in all
+and 1350 s for the rows of `signoff/wattsense.toml` (4527 s before). Against the run on 199a9ba
+no row without mismatch moved by more than 0.4 % of its figure (main_corners 0.1562 against
+0.1556 % FS, pm_boost_n 72.777 against 72.777 deg, noise 156.996 against 157.004 uV), and the
+planted booster fault read 59.32 to 63.49 deg in both.
