@@ -16,8 +16,9 @@ tables: setup
 layout: setup
 	$(PYTHON) layout/core.py
 
-# the drawn core as signoff extracts it (core.toml draws the same cells), then each device's fingers merged into one
-# device for the benches (build/merged, the netlists that signoff/wattsense.toml names)
+# the drawn core as signoff extracts it (core.toml draws the same cells), then each
+# device's fingers merged into one device for the benches (build/merged, the netlists
+# that signoff/wattsense.toml names)
 CORE_CELLS := ota boost_n boost_p
 extracted: layout
 	signoff extract signoff/core.toml $(CORE_CELLS)

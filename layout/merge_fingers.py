@@ -10,8 +10,8 @@ four terminals are one net carries no current and holds no charge, and is left o
 Every other line (wire capacitances, MIM capacitors, ports) is written as it is.
 
 m and not ng: the kit's subcircuits pass m to the PSP model as its multiplier, which
-scales every current and charge of one finger, and scale mismatch with m times the
-finger's area, as for the fingers apart. ng instead lets PSP share the fingers' edges,
+scales every current and charge of one finger, and draw mismatch once, from the spread of
+m times the finger's area, which is the spread of the mean of the fingers apart. ng instead lets PSP share the fingers' edges,
 and gave 17 percent less gate capacitance than the same fingers apart (206 against
 250 fF for 28 fingers of 4 by 0.26 um at tt); with m the two agree to the last digit.
 
