@@ -36,7 +36,8 @@ start of phi1, and both plates are then reset to vcm.
 Figures from the clean-clone CI run of 2026-12-25 (`make test` on commit 3a77a85). The rows of
 `signoff/wattsense.toml` ran on the extracted OTA core, its fingers merged by
 `layout/merge_fingers.py`, with every other block as its schematic (signoff's own table calls
-these rows schematic, since each bench holds schematic blocks too). The rows of `signoff/operating.toml` ran on the schematic of every block, because
+these rows schematic, since each bench holds schematic blocks too). The rows of
+`signoff/operating.toml` ran on the schematic of every block, because
 they read devices by name. Corners: tt, ss_hot, ff_cold and ss_cold of the specification;
 `signoff/operating.toml` adds ff_hot (ff, bcs passives, 1.08 V, 105 C) and sf (1.2 V, 27 C).
 Mismatch rows use the kit's fixed seeds. A row that is not met, or not built, stands in
@@ -330,13 +331,14 @@ installs them with apt-get before it calls `make test`.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone on this
 8-core machine with an empty HOME and nothing else running, the CI run of 2026-12-25 on commit
-3a77a85 took 1918 s (32 minutes) and ended in SIGNOFF OPEN with exit 0: `signoff/core.toml`
-about 35 s, `signoff/operating.toml` about 400 s, and `signoff/wattsense.toml` 1350 s for its
-rows and 128 s for its three faults. That is 2 minutes over the 30 minute aim, and it stands on
-the pending list (ci_time). The earlier run on commit 199a9ba, with Magic's netlist finger by
-finger, took 5234 s. The longest benches are now the 120 gain runs (2855 s of run time in all),
-the four 100-cycle staircases (up to 391 s each), the 12 wake-up runs under mismatch (1445 s) and
-the 120 output-clamp runs of `signoff/operating.toml` (1800 s).
+3a77a85 took 1918 s (32 minutes) and ended in SIGNOFF OPEN with exit 0: the Python tests, the
+layout and `signoff/core.toml` 36 s together, `signoff/operating.toml` 402 s, and
+`signoff/wattsense.toml` 1350 s for its rows and 128 s for its three faults. That is 2 minutes
+over the 30 minute aim, and it stands on the pending list (ci_time). The earlier run on commit
+199a9ba, with Magic's netlist finger by finger, took 5234 s. By the times of their run folders,
+the longest benches are now the 120 gain runs (2855 s of run time in all), the four 100-cycle
+staircases (up to 391 s each), the 12 wake-up runs under mismatch (1445 s) and the 120
+output-clamp runs of `signoff/operating.toml` (1800 s).
 
 ## Documents
 
