@@ -174,7 +174,8 @@ without ``--schematic``, so the OTA core is the extracted one and every other bl
 schematic. It repeats the two benches that the second pass left out. Every block worked at
 every crossing and every row that these benches judge was met: settling at most 31.8 ns against
 40 ns, wake-up at most 11 cycles against 20, and each settled step within 0.28 % of
-4 x 75 mV (the step_error row of ``signoff/operating.toml`` allows 0.5 %).
+4 x 75 mV (the step_error row of ``signoff/operating.toml`` allows 0.5 %). The 20 ns stretch
+row of settling, which gates nothing, is missed there as at every corner.
 
 .. list-table::
    :header-rows: 1

@@ -87,11 +87,11 @@ above (extracted core).
 
 Open, and on `signoff/pending` with their figures: the 30 mV saturation margin of the output
 branches, 9.8 mV at ss_hot and 12.8 mV at ff_hot (four recorded attempts); the output clamp's
-gm Ron at ss_cold, 0.52 on one seed of 30 with the larger input pair; and the output common
-mode of the first samples after a preset start under mismatch; the planted booster fault, which
-no row catches since the larger booster (a listed miss); and the CI time of 32 minutes against
-its 30 minute aim. Not built yet: the control logic
-`ctrl` with its flow, the real-number model, and the model and logic faults.
+gm Ron at ss_cold, 0.52 on one seed of 30 with the larger input pair; the output common mode
+of the first samples after a preset start under mismatch; the planted booster fault, which no
+row catches since boost_n's pair was enlarged (a listed miss); and the CI time of 32 minutes
+against its 30 minute aim. Not built yet: the control logic `ctrl` with its flow, the
+real-number model, and the model and logic faults.
 
 ## Budget
 
@@ -283,8 +283,8 @@ space, and the two edges overlap by more than the rule's run. A pair is counted 
 rule that measures it. The kit's deck runs these rules as a shielded check against the layer's
 own wide pieces, which drops two wide lines facing each other, and the kit's LU.b check flags
 only an N+ area with no tie in reach at all; this measurement counts such a pair and gives the
-farthest point. On the drawn core the CI run of 2026-12-25 read an LU.b reach of 11.54 um, and 3 wide-metal pairs
-measured with none too close.
+farthest point. On the drawn core the CI run of 2026-12-25 on commit 3a77a85 read an LU.b
+reach of 11.54 um, and 3 wide-metal pairs measured with none too close.
 
 The measurement stops with a message and prints no figures for a missing or unreadable file, a
 file with no top cell, a file with nothing on Activ or on Metal1 to TopMetal2, an N+ area
@@ -324,7 +324,7 @@ Three configurations are judged:
 | `make layout` | draws the OTA core into `build/layout/` and its picture into `doc/core_layout.png` |
 | `make extracted` | extracts the drawn core with `signoff extract` and merges each device's fingers into `build/merged/`, the netlists that the benches simulate |
 | `make crossings` | each block's shortest bench at the six crossings of `sweeps/crossings.toml`, outside CI (see `doc/crossings.rst`) |
-| `make test` | rebuilds the gm/ID tables, runs the Python tests, draws the OTA core, runs `signoff run` on each configuration in `signoff/` and prints the pending list |
+| `make test` | rebuilds the gm/ID tables, runs the Python tests, draws, extracts and merges the OTA core, runs `signoff run` on each configuration in `signoff/` and prints the pending list |
 
 They install the Python packages they use with pip. On a machine without make or git, `.ci/run`
 installs them with apt-get before it calls `make test`.
