@@ -89,7 +89,7 @@ Open, and on `signoff/pending` with their figures: the 30 mV saturation margin o
 branches, 9.8 mV at ss_hot and 12.8 mV at ff_hot (four recorded attempts); the output clamp's
 gm Ron at ss_cold, 0.52 on one seed of 30 with the larger input pair; the output common mode
 of the first samples after a preset start under mismatch; the planted booster fault, which no
-row catches since boost_n's pair was enlarged (a listed miss); and the CI time of 32 minutes
+row catches since boost_n's pair was enlarged (a listed miss); and the CI time of 31 minutes
 against its 30 minute aim. Not built yet: the control logic `ctrl` with its flow, the
 real-number model, and the model and logic faults.
 
@@ -330,15 +330,17 @@ They install the Python packages they use with pip. On a machine without make or
 installs them with apt-get before it calls `make test`.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone on this
-8-core machine with an empty HOME and nothing else running, the CI run of 2026-12-25 on commit
-3a77a85 took 1918 s (32 minutes) and ended in SIGNOFF OPEN with exit 0: the Python tests, the
-layout and `signoff/core.toml` 36 s together, `signoff/operating.toml` 402 s, and
-`signoff/wattsense.toml` 1350 s for its rows and 128 s for its three faults. That is 2 minutes
-over the 30 minute aim, and it stands on the pending list (ci_time). The earlier run on commit
-199a9ba, with Magic's netlist finger by finger, took 5234 s. By the times of their run folders,
-the longest benches are now the 120 gain runs (2855 s of run time in all), the four 100-cycle
-staircases (up to 391 s each), the 12 wake-up runs under mismatch (1445 s) and the 120
-output-clamp runs of `signoff/operating.toml` (1800 s).
+8-core machine with an empty HOME and nothing else running (`env -i PATH="$PATH"
+PDK_ROOT="$PDK_ROOT" HOME= bash .ci/run`), the CI run of 2026-12-25 on commit 947cf41 took
+1870 s (31 minutes) and ended in SIGNOFF OPEN with exit 0: `signoff/operating.toml` 391 s for
+its rows, and `signoff/wattsense.toml` 1311 s for its rows and 126 s for its three faults. That
+is a minute over the 30 minute aim, and it stands on the pending list (ci_time). Its figures are
+those of the run on commit 3a77a85 (1918 s) that the tables above quote, digit for digit; after
+that run only text changed. The earlier run on commit 199a9ba, with Magic's netlist finger by
+finger, took 5234 s. By the times of their run folders in the run on 3a77a85, the longest
+benches are the 120 gain runs (2855 s of run time in all), the four 100-cycle staircases (up to
+391 s each), the 12 wake-up runs under mismatch (1445 s) and the 120 output-clamp runs of
+`signoff/operating.toml` (1800 s).
 
 ## Documents
 
