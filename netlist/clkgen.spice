@@ -53,15 +53,15 @@ xd1n d1 du vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1
 xd1p d1 du vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1
 xd2n d2 d1 vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1
 xd2p d2 d1 vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
-xd3n p1d d2 vssa vssa sg13_lv_nmos w=24u l=0.13u ng=4 $ about 1.2 pf of reset gates and the output bridge, edge 0.12 ns at ss_hot
+xd3n p1d d2 vssa vssa sg13_lv_nmos w=24u l=0.13u ng=4 $ about 1.4 pf of reset gates and the output bridge, edge 0.18 ns at ss_hot
 xd3p p1d d2 vdda vdda sg13_lv_pmos w=48u l=0.13u ng=8
 
-* p1db drivers, half the p1d load
+* p1db drivers, slower than p1d's
 xb1n b1 dv vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xb1p b1 dv vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
 xb2n b2 b1 vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1
 xb2p b2 b1 vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1
-xb3n p1db b2 vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2 $ 0.4 pf of pmos gates
+xb3n p1db b2 vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2 $ about 1.1 pf of pmos gates, edge 0.29 ns at ss_hot; a faster edge moves the pmos reset gates' charge away from the nmos gates' and brings the vcm kick back
 xb3p p1db b2 vdda vdda sg13_lv_pmos w=24u l=0.13u ng=4
 
 * phi2 input buffer

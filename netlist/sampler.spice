@@ -1,4 +1,4 @@
-.subckt sampler vinp vinn plp pln sump sumn voutp voutn vcm vcmi p1e p1eb p1d p1db p2 p2b vdda vssa
+.subckt sampler vinp vinn plp pln sump sumn voutp voutn vcm vcmip vcmin p1e p1eb p1d p1db p2 p2b vdda vssa
 
 * input gates
 xinpp plp p1db vinp vdda sg13_lv_pmos w=48u l=0.13u ng=6 $ pmos carries the 0.7 v common mode, ron 390 ohm at ss_cold, vin 0.66 v
@@ -25,17 +25,20 @@ xcfp sump voutp cap_cmim w=12.9u l=12.9u $ one unit sets the gain of 4
 xcfn sumn voutn cap_cmim w=12.9u l=12.9u $ one unit sets the gain of 4
 
 * summing node switches
-xsp sump p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ ron 1 kohm at ss_cold, vgs 0.78 v, small for little charge
-xsn sumn p1e vcmi vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ same as xsp
-xspq sump p1eb vcmi vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ pmos partner: at sf vcmi sits near 0.65 v and the slow nmos alone leaves the last step on the island
-xsnq sumn p1eb vcmi vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ same as xspq
+xsp sump p1e vcmip vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ ron 1 kohm at ss_cold, vgs 0.78 v, small for little charge
+xsn sumn p1e vcmin vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ same as xsp
+xspq sump p1eb vcmip vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ pmos partner: at sf vcmi sits near 0.65 v and the slow nmos alone leaves the last step on the island
+xsnq sumn p1eb vcmin vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ same as xspq
 
 * output plate reset
 xrpn voutp p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20 $ nmos, 194 ohm at ss_cold with vgs 0.54 v, twice that when mismatch lifts the output cm 20 mv
-xrpp voutp p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 $ pmos adds a third of the conductance at ss_hot
+xrpp voutp p1db vcm vdda sg13_lv_pmos w=300u l=0.13u ng=30 $ its edge charge takes back most of the nmos charge on vcm, and it gains overdrive where mismatch lifts the output cm
 xrnn voutn p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20 $ same as xrpn
-xrnp voutn p1db vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 $ same as xrpp
-xrb voutp p1d voutn vssa sg13_lv_nmos w=300u l=0.13u ng=30 $ output bridge, counts twice in the differential half circuit, doubled with the pair gm
+xrnp voutn p1db vcm vdda sg13_lv_pmos w=300u l=0.13u ng=30 $ same as xrpp
+xrb voutp p1d voutn vssa sg13_lv_nmos w=450u l=0.13u ng=45 $ output bridge, counts twice in the differential half circuit, 450 um for gm ron at ss_cold with the output cm lifted
+
+* vcm decoupling
+xdc vssa vcm vssa vssa sg13_lv_nmos w=260u l=2u ng=26 $ gate capacitor, 6 pf at tt and 5.6 pf at ss, eight times the density of cap_cmim
 
 * bottom plate estimates
 xbpp plp vssa cparasitic c=24f $ 4 units of 166 um2 at 0.02 ff/um2 plus 2 ff of fringe each
