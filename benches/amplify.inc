@@ -10,9 +10,11 @@ vss vssa 0 0
 vcmsrc vcms 0 {vdd/2}
 rcm vcms vcm 1k
 iref vdda ibias 10u
-vrail srcp 0 {vcore}
+vrail rail 0 {vcore}
+vdropp srcp rail 0
+vdropn rail srcn 0
 rtapp srcp vinp 200
-rtapn srcp vinn 200
+rtapn srcn vinn 200
 
 * static phases: phi2 unless a bench sets ph1 = 1
 .param ph1 = 0
@@ -27,7 +29,11 @@ vrst rst 0 {ph1 * vdd}
 vpre preset 0 0
 vpd pd 0 0
 
-xsmp vinp vinn plp pln sump sumn voutp voutn vcm vcmi p1e p1eb p1d p1db p2 p2b vdda vssa sampler
+xsmp vinp vinn plp pln sump sumn voutp voutn vcm vcmip vcmin p1e p1eb p1d p1db p2 p2b vdda vssa sampler
+* ammeters on each side's summing-node switches
+vqp vcmi vcmip 0
+vqn vcmi vcmin 0
+
 xota oinp oinn oap oan ctl vbp vbpc vbn vbnc xp xn yp yn gnpa gnna gppa gpna vdda vssa ota
 xbn xp xn gnn gnp gnna gnpa vbp vbpc vbn vbnc vdda vssa boost_n
 xbp yp yn gpn gpp gpna gppa vbp vbpc vbn vbnc vdda vssa boost_p
@@ -61,7 +67,7 @@ vsumref sumref 0 {vsum}
 rdcsp sump sumref 100meg noisy=0
 rdcsn sumn sumref 100meg noisy=0
 rdcpp plp srcp 100meg noisy=0
-rdcpn pln srcp 100meg noisy=0
+rdcpn pln srcn 100meg noisy=0
 bctl ctlref 0 v = v(vbn) + (v(voutp) + v(voutn)) / 2 - v(vcm)
 rctl ctlref ctl 10meg noisy=0
 
