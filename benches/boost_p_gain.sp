@@ -8,7 +8,8 @@ iref vdda ibias 10u
 vpd pd 0 0
 xbs ibias pd vbp vbpc vbn vbnc vcmi vdda vssa bias
 
-* the bias block's pb3 replicates the pmos source nodes, so the inputs sit where yp and yn do
+* the bias block's pb3 sits about 90 mv above the pmos source nodes, close enough to where
+* yp and yn sit for the open-loop gain
 bcm cm 0 v = v(xbs.pb3)
 vinp inp cm dc 0 ac 0.5
 vinn inn cm dc 0 ac 0.5 180

@@ -10,27 +10,30 @@ xmn2 ibias vbnc nb1 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ main cascode density, 
 xmn1 nb1 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ main sink density, 10 ua
 xrf ibias vbn vssa rhigh w=0.5u l=7u $ about 20 kohm into the sink gates, filters the reference
 
-* vbnc: cascode replica over 0.19 v
-xmn4 vbnc vbnc nb2 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ main cascode density
-xrn nb2 vssa vssa rppd w=0.5u l=36u $ 18.4 kohm, sets the folding node, flat over temperature
+* vbnc: cascode replica over a triode sink and a resistor
+xmn4 vbnc vbnc nb2 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ cascode replica density, twice that of the ota's xm5
+xmn3 nb2 vbnc nb3 vssa sg13_lv_nmos w=5.2u l=1.5u ng=1 $ sink length in triode, its drop grows with temperature like the sinks' vdsat
+xrn nb3 vssa vssa rppd w=0.5u l=22u $ about 11 kohm, its wcs to bcs spread offsets the cascode and boost_n shifts from ss to ff
 xmp5 vbnc vbpc pb5 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ 10 ua into the vbnc branch
 xmp6 pb5 vbp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ main source density
 
 * vbp: source replica over a cascode replica, pulled by a cascoded sink
-xmp1 pb1 vbp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ main source density, 10 ua
-xmp2 vbp vbpc pb1 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ main cascode density, keeps pb1 near y
-xmn5 vbp vbnc nb5 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
-xmn6 nb5 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
+xmp1 pb1 vbp vdda vdda sg13_lv_pmos w=40u l=0.5u ng=4 $ main source density at 40 ua, four times the area halves the spread that sets the ota's common-mode balance
+xmp2 vbp vbpc pb1 vdda sg13_lv_pmos w=48u l=0.26u ng=8 $ main cascode density, keeps pb1 near y
+xmn5 vbp vbnc nb5 vssa sg13_lv_nmos w=16u l=0.26u ng=4 $ 40 ua
+xmn6 nb5 ibias vssa vssa sg13_lv_nmos w=21u l=1.5u ng=4 $ 40 ua from the 10 ua reference, four times the area for the same reason as xmp1
 
-* vbpc: 0.19 v over a cascode replica
-xrp vdda pb3 vssa rppd w=0.5u l=34.5u $ 17.6 kohm, sets the pmos source node
-xmp4 vbpc vbpc pb3 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ main cascode density
+* vbpc: cascode replica under a resistor and a triode source
+xmp3 pb4 vbp vdda vdda sg13_lv_pmos w=16u l=0.5u ng=2 $ source length at 1.6 times the replica width, in triode, tracks the sources' vdsat
+xrp pb4 pb3 vssa rppd w=0.5u l=11u $ about 5.6 kohm, lets xmp3 sit deep in triode, where 1 % of its width moves y by under 1 mv
+xmp4 vbpc vbpc pb3 vdda sg13_lv_pmos w=4u l=0.26u ng=1 $ 4.6 times the main cascode density, about 90 mv more vsg
 xmn7 vbpc vbnc nb7 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
 xmn8 nb7 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
 
-* vcmi: tail headroom across a resistor, then an input pair replica
-xrc vdda sr vssa rppd w=0.5u l=40u $ 20.4 kohm, 0.2 v for the tail at 10 ua
-xmp9 sr vcmi vcmi sr sg13_lv_pmos w=4.64u l=0.18u ng=1 $ input pair length and density
+* vcmi: tail headroom across a triode source and a resistor, then an input pair replica
+xmp10 sr4 vbp vdda vdda sg13_lv_pmos w=13u l=0.5u ng=2 $ source length at 1.3 times the replica width, in triode
+xrc sr4 sr vssa rppd w=0.5u l=17u $ about 8.7 kohm, the rest of the tail's headroom
+xmp9 sr vcmi vcmi sr sg13_lv_pmos w=2.32u l=0.18u ng=1 $ input pair length at twice its density, puts the tail about 60 mv below sr
 xmn9 vcmi vbnc nb9 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
 xmn10 nb9 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
 xcd vcmi vssa cap_cmim w=25.8u l=25.8u $ 1 pf, holds vcmi while the summing nodes switch
@@ -38,7 +41,7 @@ xcd vcmi vssa cap_cmim w=25.8u l=25.8u $ 1 pf, holds vcmi while the summing node
 * start-up: the vbnc, vbp and vbpc loops also rest with no current, so vbp and vbpc are
 * pulled low until vbnc reaches a threshold; the sense inverter then holds the pull-downs off
 xsu1 stg vssa vdda vdda sg13_lv_pmos w=0.5u l=10u ng=1 $ weak load, under 1 ua when running
-xsu2 stg vbnc vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ trips near 0.35 v, vbnc runs at 0.6 v
+xsu2 stg vbnc vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ trips near 0.35 v, vbnc runs at 0.47 v or more
 xsu3 vbp stg vssa vssa sg13_lv_nmos w=0.5u l=1u ng=1 $ pull-down, weak against the vbp diode
 xsu5 vbpc stg vssa vssa sg13_lv_nmos w=0.5u l=1u ng=1 $ pull-down, weak against the vbpc diode
 xsu4 stg pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ off while powered down

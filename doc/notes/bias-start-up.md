@@ -19,5 +19,5 @@ so the dead state only showed in the whole circuit.
 
 A start-up inverter senses vbnc. While vbnc is below about 0.35 V it turns on two weak
 pull-downs on vbp and vbpc, which start the source replicas and so the vbnc branch. Once vbnc runs
-at 0.58 V the inverter holds the pull-downs off, with under 1 uA in its long-channel load. The
+at 0.47 V or more the inverter holds the pull-downs off, with under 1 uA in its long-channel load. The
 inverter is held off while pd is high.

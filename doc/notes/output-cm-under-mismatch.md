@@ -156,3 +156,54 @@ row cannot carry. Removing the vcm offset also needs d itself to be centred and 
 because the offset now hides a d that is mostly negative at ff_cold. Both levers lie outside
 the cmfb: a smaller gate load at ctl or a larger share of the sink under ctl in the ota, and
 the match of the bias replica that sets vbn.
+
+## Where d comes from
+
+d is the common-mode balance of the ota's branches, referred to ctl: what the folding sinks
+take against what the PMOS sources and the tail give. The mismatch that sets it was separated
+with the kit's own switch: each instance of the kit's MOS cells takes `mm_ok`, and `mm_ok=0`
+draws no mismatch for that device while the seed draws every other device as before. Gain bench
+at ff_cold, 12 seeds, schematic of every block (`signoff sim CONFIG gain --corner ff_cold
+--schematic --samples 12` on copies of the configuration that name the committed netlists, one
+with every device of the bias block at `mm_ok=0`):
+
+| Circuit | First sample from vcm | gain_error, 3 sigma |
+|---|---|---|
+| as committed | -100.8 to +38.4 mV, sigma 44.4 | -0.183 % |
+| bias block without mismatch | -63.1 to -38.0 mV, sigma 7.2 | -0.180 % |
+
+The bias block's replicas make almost all of the spread. The folding sinks follow vbn from the
+diode xmn1, and so does xmn6, which feeds the vbp diode xmp1, so xmn1's own draw moves both sides
+together. What is left is xmn6 (7.9 um2, 1.4 mV of threshold sigma, 1.8 % of the PMOS currents)
+and xmp1 (5 um2, 1.0 mV), against 780 uA a side of the branches and 2.6 mS of ctl
+transconductance: about 8 mV of sigma in d, which the ctl island's gate charge multiplies in the
+first sample. The spread is therefore a matter of the bias block's replica area, which sets the
+power of its replica branches. The ff_cold mean of about -50 mV without mismatch is the
+systematic part, the replicas' drain levels against the ota's.
+
+## Replica branch of vbp at four times the current
+
+xmn6 and xmp1, with their cascodes xmn5 and xmp2, were widened four times at the same lengths,
+so the branch that sets vbp carries 40 uA at the same current densities and vbp stays where it
+was, while the two draws that set d shrink to half their sigma. The branch costs 30 uA more
+from vdda (36 uW at tt). Gain bench, 12 seeds, schematic of every block with the tracking bias
+of the note on the output-branch margin (`signoff sim CONFIG gain --corner ff_cold,ss_cold
+--schematic --samples 12` on copies of the configuration that name the two netlists; only
+widths differ, so each seed draws the same numbers):
+
+| Corner | vbp branch | First sample from vcm |
+|---|---|---|
+| ff_cold | 10 uA | -133.2 to +3.6 mV, sigma 45.0 |
+| ff_cold | 40 uA | -60.0 to +9.9 mV, sigma 18.4 |
+| ss_cold | 10 uA | -102.8 to +28.0 mV, sigma 42.7 |
+| ss_cold | 40 uA | -39.0 to +30.8 mV, sigma 18.6 |
+
+gain_error (mean -/+ 3 sigma) lay within -0.171 and +0.084 % at both corners in both runs.
+The spread falls by 2.4 times. Halving it again needs four times that current once more
+(another 120 uA, 0.14 mW at tt), which the power row's margin and the plan's 1.2 mW target do
+not leave, or a continuous-time common-mode amplifier that sets ctl at vbn + d before the
+switched-capacitor loop takes over. Such an amplifier must sense the outputs in phi2, because
+in phi1 the clamps hold them at vcm and the common-mode error shows only as a few mV across the
+reset gates. Its own offset would then set the first sample, which needs its input pair at
+about the area of the ota's, and it changes the cmfb's block and its stability row. It was not
+built.
