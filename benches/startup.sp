@@ -1,4 +1,4 @@
-* wattsense wake-up: 20 cycles powered down, then ctrl releases pd and holds preset for 6 cycles
+* wattsense wake-up: from the powered-down operating point, ctrl releases pd and holds preset for 6 cycles
 
 .include netlist/wattsense.spice
 .include benches/frontend.inc
@@ -8,10 +8,12 @@ vdrop srcp srcn 0.0375
 
 vphi1 phi1s 0 pulse({vdd} 0 47n 0.2n 0.2n 52.8n 100n)
 vphi2 phi2s 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
+
 * the routed sequencer on phi1 and vdda drives pds and pres, which frontend.inc takes on
-* through its 50 ohm to pd and preset
-vrstn rstns 0 pwl(0 0 300n 0 300.2n {vdd})
-ven ens 0 pwl(0 0 1990n 0 1990.2n {vdd})
+* through its 50 ohm to pd and preset. rst_n is low in the operating point, so pd and preset
+* start high, and ctrl releases pd on the phi1 rise at 100 ns
+vrstn rstns 0 pwl(0 0 20n 0 20.2n {vdd})
+ven ens 0 pwl(0 0 90n 0 90.2n {vdd})
 rrstn rstns rst_n 1k
 renable ens en 1k
 vcal cal 0 0
@@ -20,9 +22,12 @@ xctrl phi1 rst_n en cal pds pres valid cal_flag vdda vssa ctrl
 .save v(phi1) v(phi2) v(srcp) v(srcn) v(voutp) v(voutn) v(vcm) v(valid) v(pd) v(preset)
 + v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
 * 0.5 ns step limit for run time, the held samples are read between edges
-.tran 0.5n 5502n
+.tran 0.5n 3602n
 
 .control
+* no transient operating point: a failed one must stop the run, because it would leave
+* ctrl's flip-flops and clkgen's keepers between states instead of in the powered-down state
+optran 1 1 1 0 10u 0
 run
 let vind = v(srcp) - v(srcn)
 let vadc = v(xadc.topp) - v(xadc.botp) - v(xadc.topn) + v(xadc.botn)

@@ -1,4 +1,4 @@
-* wattsense wake-up under mismatch: 5 cycles powered down, then pd released with preset for 6 cycles
+* wattsense wake-up under mismatch: from the powered-down operating point, pd released with preset for 6 cycles
 
 .include netlist/wattsense.spice
 .include benches/frontend.inc
@@ -8,15 +8,18 @@ vdrop srcp srcn 0.0375
 
 vphi1 phi1s 0 pulse({vdd} 0 47n 0.2n 0.2n 52.8n 100n)
 vphi2 phi2s 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
-vpd pds 0 pwl(0 {vdd} 499.8n {vdd} 500n 0)
-vpre pres 0 pwl(0 {vdd} 1100n {vdd} 1100.2n 0)
+vpd pds 0 pwl(0 {vdd} 99.8n {vdd} 100n 0)
+vpre pres 0 pwl(0 {vdd} 700n {vdd} 700.2n 0)
 
 .save v(phi1) v(phi2) v(srcp) v(srcn) v(voutp) v(voutn) v(vcm)
 + v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
 * 0.5 ns step limit for run time, the held samples are read between edges
-.tran 0.5n 3502n
+.tran 0.5n 3102n
 
 .control
+* no transient operating point, so that a failed one stops the run instead of starting it
+* from a state that is not the powered-down one
+optran 1 1 1 0 10u 0
 run
 let vind = v(srcp) - v(srcn)
 let vadc = v(xadc.topp) - v(xadc.botp) - v(xadc.topn) + v(xadc.botn)
