@@ -11,9 +11,10 @@ CASES = ROOT / "tests" / "cases" / "merge"
 SCRIPT = ROOT / "layout" / "merge_fingers.py"
 
 
-def run(case, tmp_path):
+def run(case, tmp_path, apart=None):
     out = tmp_path / "merged.spice"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(out)],
+    options = ["--apart", apart] if apart is not None else []
+    result = subprocess.run([sys.executable, str(SCRIPT), *options, str(CASES / case), str(out)],
                             capture_output=True, text=True)
     return result, out
 
@@ -52,6 +53,32 @@ def test_other_nets_length_or_finger_width_stay_apart(tmp_path, name):
     assert result.returncode == 0, result.stderr
     nets, params = devices(out)[name]
     assert params["m"] == 1
+
+
+def test_fingers_on_an_apart_gate_keep_their_own_draws(tmp_path):
+    result, out = run("fingers.spice", tmp_path, apart="g")
+    assert result.returncode == 0, result.stderr
+    merged = devices(out)
+    # X0 and X1 would merge; apart, each keeps its own nets and areas
+    assert merged["X0"][1]["m"] == 1 and merged["X1"][1]["m"] == 1
+    assert merged["X0"][0] == ["a", "g", "vss", "vss", "sg13_lv_nmos"]
+    # X1 is written drain first on net a, as a merged device would be
+    assert merged["X1"][0] == ["a", "g", "vss", "vss", "sg13_lv_nmos"]
+    assert merged["X1"][1]["ad"] == pytest.approx(1e-12)
+    assert merged["X1"][1]["as"] == pytest.approx(3e-12)
+
+
+def test_apart_on_another_gate_still_merges(tmp_path):
+    result, out = run("fingers.spice", tmp_path, apart="vdd")
+    assert result.returncode == 0, result.stderr
+    assert devices(out)["X0"][1]["m"] == 2
+
+
+def test_apart_on_a_net_with_no_gate_fails(tmp_path):
+    result, out = run("fingers.spice", tmp_path, apart="nokit_net")
+    assert result.returncode != 0
+    assert "no transistor gate on nokit_net" in result.stderr
+    assert not out.exists()
 
 
 def test_only_a_device_on_one_net_is_left_out(tmp_path):

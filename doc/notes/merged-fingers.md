@@ -49,3 +49,34 @@ and 1350 s for the rows of `signoff/wattsense.toml` (4527 s before). Against the
 no row without mismatch moved by more than 0.4 % of its figure (main_corners 0.1562 against
 0.1556 % FS, pm_boost_n 72.777 against 72.777 deg, noise 156.996 against 157.004 uV), and the
 planted booster fault read 59.32 to 63.49 deg in both.
+
+## Length draws of the input pair
+
+The kit draws a device's threshold shift from the spread of m times the finger's area, but its
+length and width shifts (dl 2 nm, dw 4 nm) once per instance, whatever m is. A merged device
+therefore carries one length draw where the drawing has one for each finger. On the input pair
+(16 fingers of 7.25 by 0.18 um a side) a 2 nm length shift moves a finger's current by about
+1.1 %, which is 0.76 mV at the gate at gm/ID 14.7. Merged into one device a side, the pair's
+length spread alone gives 1.07 mV of offset sigma, against 0.27 mV for 16 fingers apart and
+0.53 mV for the four instances a side of the schematic. The CI run on dc02266 read -4.95 to
++5.65 mV (mean -/+ 3 sigma of 30 seeds at tt) on the merged core, where a run on Magic's
+netlist, every finger its own device, read -3.88 to +4.14 mV.
+
+`merge_fingers.py --apart inp,inn` keeps every finger whose gate is on the ota's inputs as a
+device of its own, and `make extracted` merges the ota that way. The folding sinks (l 1.5 um),
+the PMOS sources (l 0.5 um) and the cascodes stay merged. By the same estimate their length
+draws add 0.26 mV of offset sigma when merged, about 2 % of the 1.3 mV total in power, and the
+cascodes' share is divided by their own gain. Offset at tt, 30 seeds, on copies of the
+configuration that name each merged ota (`signoff sim CONFIG offset --corner tt --samples 30`):
+
+| ota netlist | Transistors | Offset, mean -/+ 3 sigma | Run time, 2 seeds |
+|---|---|---|---|
+| every group merged (as in CI before) | 13 | -4.95 to +5.65 mV (CI run on dc02266) | 29.5 s |
+| input pair apart | 43 | -4.11 to +4.41 mV | 32.9 s |
+| pair, sinks, ctl part and sources apart | 190 | -4.02 to +3.68 mV | 54.5 s |
+
+Each netlist draws every later device differently, so the two lower rows differ by the draw as
+much as by the sinks, and 30 seeds of one circuit have been seen to differ by 40 % in sigma
+between draws. Both agree with Magic's netlist within that spread, while the fully merged pair
+lies outside it. Keeping every matched device apart would cost 85 % more run time for about 2 %
+of sigma, so only the pair is kept apart.
