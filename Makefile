@@ -1,6 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+# independent targets run side by side, the three signoff runs among them; each target's
+# output is printed whole when it ends
+MAKEFLAGS += -j8 --output-sync=target
 STAIRCASE_RUN := build/signoff/wattsense.sim.staircase/spec/staircase/tt
 
 .PHONY: setup tables headroom layout extracted flow main logic model linearity dvfs-record crossings datasheet test pytest signoff
@@ -18,12 +23,15 @@ layout: setup
 
 # the drawn core as signoff extracts it (core.toml draws the same cells), then each
 # device's fingers merged into one device for the benches (build/merged, the netlists
-# that signoff/wattsense.toml names)
+# that signoff/wattsense.toml names). the ota's input pair keeps its fingers apart, so
+# that each finger draws its own length as in the drawing
 CORE_CELLS := ota boost_n boost_p
+APART_ota := inp,inn
 extracted: layout
 	signoff extract signoff/core.toml $(CORE_CELLS)
 	@for cell in $(CORE_CELLS); do \
-		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+		$(PYTHON) layout/merge_fingers.py --apart "$$(case $$cell in ota) echo $(APART_ota);; esac)" \
+			build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
 # ctrl through the kit's stock OpenROAD flow into build/flow, and its gates as
@@ -35,8 +43,9 @@ headroom:
 	$(PYTHON) benches/make_headroom.py
 	git diff --exit-code --stat -- benches/headroom.ngs
 
-# staircase at typical: every cycle's input, sample and error, and a plot
-main: setup
+# staircase at typical: every cycle's input, sample and error, and a plot, after building
+# what signoff/wattsense.toml reads (the extracted core and ctrl's gates)
+main: setup extracted flow
 	signoff sim signoff/wattsense.toml staircase --corner tt
 	cat $(STAIRCASE_RUN)/post.log
 	$(PYTHON) -m wattsense.plot staircase $(STAIRCASE_RUN) build/staircase_tt.png
@@ -76,11 +85,10 @@ crossings: extracted
 pytest: tables headroom
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables headroom extracted flow
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+signoff: $(SIGNOFF_RUNS)
+
+signoff-%: tables headroom extracted flow
+	signoff run signoff/$*.toml
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"
