@@ -91,9 +91,10 @@ device's fingers merged; the other blocks are schematics with estimated wire loa
 | main_mismatch: Staircase under mismatch, zero at one end of vcore, ramp to the other (every corner) | at most 0.6 % FS | 0.05532 to 0.1431 % FS | 0.14712 % FS (ff_cold sample 1) | met | extracted core |
 | boost_window_low: Slower boost loop's unity-gain frequency over the closed loop's (every corner) | at least 1 ratio | 2.37 ratio | 2.2949 ratio (ff_cold) | met | extracted core |
 | boost_window_high: Main non-dominant pole (phase 135 deg down) over the faster boost loop's unity-gain frequency (every corner) | at least 1 ratio | 24.62 ratio | 19.238 ratio (ss_cold) | met | extracted core |
-| startup_mismatch: Wake-up under mismatch from 5 powered-down cycles, every sample (every corner) | at most 20 cycles | 10 to 13 cycles | 14 cycles (ff_cold sample 3) | met | extracted core |
+| startup_mismatch: Wake-up under mismatch from the powered-down operating point, every sample (every corner) | at most 20 cycles | 10 to 13 cycles |  | not in the recorded run | extracted core |
 | noise_fast_hot: Input-referred noise at ff, bcs, 1.08 V, 105 C | at most 170 uV |  | 168.26 uV (ff_cold temp=105 vdd=1.08) | met | extracted core |
 | model_settling: Model against transistors: time shift of a full-scale step 10 ns into phi2 (every corner) | -2 to 2 ns | 0.2659 ns | 1.7051 ns (ss_cold) | met | model and extracted core |
+| vcm_kick: Largest deviation of the vcm pin from its mean over a late cycle at zero input (every corner) | at most 20 mV |  |  | not in the recorded run | extracted core |
 | headroom: Least Vds - Vdsat of the output branches and both boosters (every corner and the fast-hot crossing) | at least 30 mV | 53.95 mV | 9.7949 mV (ss_hot) | missed, open | schematic |
 | cascode_current: Least rising-side cascode current in a 75 mV step | at least 30 uA | 46.75 uA | 41.595 uA (ff_cold) | met | schematic |
 | cascode_current_82: Least rising-side cascode current in an 82 mV step | at least 30 uA | 40.2 uA | 34.95 uA (ff_cold) | met | schematic |
