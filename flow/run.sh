@@ -18,6 +18,9 @@ fi
 rm -rf "$WORK_HOME"
 mkdir -p "$WORK_HOME"
 
+# the stock flow's makefile breaks under a caller's parallel jobs, so it gets none of its flags
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 start=$(date +%s)
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$WORK_HOME" \
     NUM_CORES="$NUM_CORES" finish 2>&1 | tee "$WORK_HOME/flow.log"
