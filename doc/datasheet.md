@@ -99,7 +99,7 @@ device's fingers merged; the other blocks are schematics with estimated wire loa
 | cascode_current: Least rising-side cascode current in a 75 mV step | at least 30 uA | 46.75 uA | 41.595 uA (ff_cold) | met | schematic |
 | cascode_current_82: Least rising-side cascode current in an 82 mV step | at least 30 uA | 40.2 uA | 34.95 uA (ff_cold) | met | schematic |
 | step_error: Settled 300 mV step against 4 x 75 mV, the worse of a rising and a falling step (every corner) | -0.5 to 0.5 % | -0.01953 % | -0.078744 % (ff_hot) | met | schematic |
-| reset_gm_ron: Output clamp in phi1: one side's input-pair gm times the reset gates' differential resistance, every seed (every corner) | at most 0.3 gm Ron | 0.02381 to 0.04752 gm Ron | 0.52067 gm Ron (ss_cold sample 13) | missed, open | schematic |
+| reset_gm_ron: Output clamp in phi1: one side's input-pair gm times the reset gates' differential resistance, every seed (every corner) | at most 0.3 gm Ron | 0.02381 to 0.04752 gm Ron | 0.52067 gm Ron (ss_cold sample 13) | missed on the schematic | schematic |
 
 ## Long records of the model
 
