@@ -18,10 +18,10 @@ xmp5 vbnc vbpc pb5 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ 10 ua into the vbnc br
 xmp6 pb5 vbp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ main source density
 
 * vbp: source replica over a cascode replica, pulled by a cascoded sink
-xmp1 pb1 vbp vdda vdda sg13_lv_pmos w=40u l=0.5u ng=4 $ main source density at 40 ua, four times the area halves the spread that sets the ota's common-mode balance
-xmp2 vbp vbpc pb1 vdda sg13_lv_pmos w=48u l=0.26u ng=8 $ main cascode density, keeps pb1 near y
-xmn5 vbp vbnc nb5 vssa sg13_lv_nmos w=16u l=0.26u ng=4 $ 40 ua
-xmn6 nb5 ibias vssa vssa sg13_lv_nmos w=21u l=1.5u ng=4 $ 40 ua from the 10 ua reference, four times the area for the same reason as xmp1
+xmp1 pb1 vbp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 $ main source density, 10 ua
+xmp2 vbp vbpc pb1 vdda sg13_lv_pmos w=12u l=0.26u ng=2 $ main cascode density, keeps pb1 near y
+xmn5 vbp vbnc nb5 vssa sg13_lv_nmos w=4u l=0.26u ng=1 $ 10 ua
+xmn6 nb5 ibias vssa vssa sg13_lv_nmos w=5.25u l=1.5u ng=1 $ 10 ua
 
 * vbpc: cascode replica under a resistor and a triode source
 xmp3 pb4 vbp vdda vdda sg13_lv_pmos w=16u l=0.5u ng=2 $ source length at 1.6 times the replica width, in triode, tracks the sources' vdsat

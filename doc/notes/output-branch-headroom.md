@@ -142,3 +142,7 @@ NMOS cascode within 1.5 mV of them. This is within 0.3 mV of the bound that the 
 for any bias at these currents, and every other corner keeps 33 mV or more. A 30 mV margin at
 1.08 V and 105 C needs a change to the drawn core, either sinks and sources at a higher gm/ID,
 which costs the noise row its margin at ff_hot, or less current in the output branches.
+
+The vbp replica branch was later widened to 40 uA at the same densities (the note on the output
+common mode under mismatch). With it, `signoff sim signoff/operating.toml headroom --corner
+ss_hot,ff_hot` read 19.3 mV at ss_hot and 19.1 mV at ff_hot, with dc_gain 86.6 and 85.3 dB.

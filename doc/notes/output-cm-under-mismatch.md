@@ -199,9 +199,19 @@ widths differ, so each seed draws the same numbers):
 | ss_cold | 40 uA | -39.0 to +30.8 mV, sigma 18.6 |
 
 gain_error (mean -/+ 3 sigma) lay within -0.171 and +0.084 % at both corners in both runs.
-The spread falls by 2.4 times. Halving it again needs four times that current once more
-(another 120 uA, 0.14 mW at tt), which the power row's margin and the plan's 1.2 mW target do
-not leave, or a continuous-time common-mode amplifier that sets ctl at vbn + d before the
+The spread fell by 2.4 times, but the whole circuit's operating point then failed to converge
+in a clean-clone CI run on commit 2cb34dd: Newton iteration, both kinds of gmin stepping,
+source stepping and ngspice's transient fallback all failed in the gain bench at ss_cold
+(seeds 3 and 9), in ota_ac at ss_hot and ss_cold, in pm_diff at ss_cold, in the headroom bench
+at tt, sf and ss_cold and in 3 of the 30 output-clamp runs at ss_cold, so those runs gave no
+figure. The run was stopped there. On the deck of gain at ss_cold seed 3, the same deck with
+only these four devices at their former widths converged by dynamic gmin stepping, and the
+deck without the vcm gate capacitor but with the wide branch did not, so the wide branch alone
+made the operating point fail. Why the wider vbp diode does so (its weak start-up pull-down
+xsu3 now works against four times the diode, for one) was not separated, and the branch was
+taken back to 10 uA. The first-sample spread therefore stays as in the first table of this
+section. A narrower spread needs more replica current with a start-up and operating point
+that hold, or a continuous-time common-mode amplifier that sets ctl at vbn + d before the
 switched-capacitor loop takes over. Such an amplifier must sense the outputs in phi2, because
 in phi1 the clamps hold them at vcm and the common-mode error shows only as a few mV across the
 reset gates. Its own offset would then set the first sample, which needs its input pair at
