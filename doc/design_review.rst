@@ -218,7 +218,7 @@ Magic's netlist, no row without mismatch moved by more than 0.4 % of its figure 
        changes, at tt: closed loop 39.6 MHz, boosters 169 and 181 MHz, pole 2346 MHz (ratios
        4.27 and 13.0). Extracted, in the CI run: window_low 2.37 at tt and 2.29 at worst (ff_cold), window_high
        24.6 at tt and 19.2 at worst (ss_cold).
-   * - X1
+   * - V6
      - At the sf crossing (1.2 V, 27 C) the settling bench's falling step settled at
        -279.3 mV against -300 mV, because vcmi sits near 0.65 V and the slow NMOS summing-node
        switch no longer reset the island in phi1.
@@ -362,3 +362,158 @@ extracted core name their ``signoff sim`` run, or the CI run when they come from
      - VOS_V is read from the whole circuit's zero-input sample, so the stored term is in it.
        No change to the equation.
      - Model bench figure vos_mv at each corner.
+
+Landed design
+-------------
+
+The landed design, with every locked row met on the extracted core, was read again with its
+CI run, and seven cases were found (X1 to X7). The changes that they brought (summing-node
+switch pins, output reset and vcm decoupling in the sampler, a bias whose levels track
+saturation, the noise bench's charge integrators, wake-up benches
+that start from the powered-down operating point, the input pair apart in the merged netlists
+and the three configurations run side by side) were then reviewed as the plan was: a reviewer
+with only the specification and a description of the changes worked cases through them by hand
+and reported seven (F1 to F7). Figures name their ``signoff sim`` run, schematic or extracted,
+and those given as CI come from the clean-clone CI run of 2026-12-26 on commit e617e21 (the OTA
+core extracted with its input pair apart, ctrl as its routed gates, every other block its
+schematic; ``signoff/operating.toml`` on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - X1
+     - The noise bench formed the island charge with Cs, Cf and Cin typed, so it could not see
+       capacitance that a drawing adds to the summing nodes, nor Cs at the capacitor corners,
+       and it referred the amplify phase by a typed gain of 4. Read from the circuit, the
+       fast-hot crossing kept under 1 uV of its 170 uV.
+     - noise_fast_hot, and the noise rows once the sampler is drawn
+     - Each side's summing-node switches return to a pin of their own (vcmip, vcmin). The
+       bench integrates each pin's current on a noiseless bench capacitor and refers the phi1
+       term by the ratio of the integrators to the plates in an AC run, and the amplify phase
+       by the closed-loop gain that an AC run measures. Two attempts at 165 uV at the crossing
+       (a larger differential load, a doubled boost_n) gained 0.9 uV each and were not kept
+       (the note on noise read from the circuit).
+     - Before the other changes, extracted: cs_pf 1.0065 at tt, 1.1067 at ss_hot and 0.907 at
+       the crossing, gain_phi2 3.998 to 3.999, noise 139.0 uV at tt, 155.0 at ss_hot, 146.4 at
+       ff_cold and 169.8 at the crossing. tests/test_noise_integrator.py holds the integrator to
+       sqrt(kT C) on an RC of 1 and 2 pF. CI, with every change of this table: 138.1 uV at tt,
+       154.1 at ss_hot, 145.1 at ff_cold, 135.2 at ss_cold and 167.0 at the crossing (phi1 141.2,
+       phi2 89.2), cs_pf 0.907 to 1.107.
+   * - X2
+     - The vcm pin, fed through 1 kohm, swung by 0.31 to 0.49 V at the edges of p1d and lay more
+       than 20 mV from its median for about 11 ns of every cycle.
+     - a reference shared on the chip
+     - The NMOS reset gates' channel charge made the kick. PMOS reset gates of 300 um take it
+       back, and an NMOS gate capacitor of about 6 pF on vcm in the sampler holds the rest
+       (the note on the kick on the vcm pin, with the runs that separated the ADC load's
+       bottom-plate switches and the cmfb). A faster p1db driver brought the kick back to
+       24 mV and was not kept.
+     - New row vcm_kick of signoff/wattsense.toml, at most 20 mV at every corner. Schematic:
+       13.4, 13.3, 15.3 and 12.9 mV at tt, ss_hot, ff_cold and ss_cold (403.5 mV at tt before).
+       CI: 13.4 mV at tt, 13.0 at ss_hot, 14.8 at ff_cold and 12.7 at ss_cold.
+   * - X3
+     - The folding node and the PMOS source node were set by IR drops in rppd, which do not
+       follow the devices' saturation voltage over temperature. Headroom read 9.8 mV at ss_hot
+       and 12.8 mV at ff_hot against 30 mV.
+     - dc_gain margin at the hot corners
+     - vbnc, vbpc and vcmi now come from replicas over devices of the sinks' and sources' own
+       length in triode, with short resistors in series (the note on the output-branch
+       margin, attempts 5 and 6). The drawn ota leaves 39 mV for the sink and the NMOS
+       cascode together at the low output end at both hot corners, so about 19.5 mV each is
+       the most that any bias can give.
+     - Row headroom of ``signoff/operating.toml`` at its six corners, CI: 37.4 mV at tt, 19.3
+       at ss_hot, 41.5 at ff_cold, 33.2 at ss_cold, 19.2 at ff_hot and 35.5 at sf (9.8 and
+       12.8 mV at the hot corners before). Open on the pending list. dc_gain extracted 86.6 dB at worst.
+   * - X4
+     - Under mismatch the first sample after a preset start lay -144 to +90 mV from vcm, and
+       at tt the zero sample drifted with the common mode over five cycles.
+     - swing and main_tt margin in the first cycles
+     - A run with the bias block's mismatch switched off (the kit's mm_ok) narrowed the first
+       sample at ff_cold from a sigma of 44.4 to 7.2 mV, so d comes from the replicas, mostly
+       xmn6 and xmp1 of the vbp branch. That branch at 40 uA narrowed the first sample 2.4
+       times, but the whole circuit's operating point then failed at several corners and seeds
+       of a CI run, so it was taken back. A continuous-time common-mode amplifier during preset
+       was weighed and not built (the note on the output common mode under mismatch).
+     - Gain bench, 12 seeds, schematic: with the 40 uA branch, first sample at ff_cold -60.0
+       to +9.9 mV (sigma 18.4, against 45.0 at 10 uA). Open on the pending list
+       (output_cm_mismatch). CI, 30 seeds at the four corners with the 10 uA branch: -100.8 to
+       +55.7 mV (-144 to +90 mV with the earlier bias).
+   * - X5
+     - gm Ron of the output clamp read 0.52 on one seed of 30 at ss_cold, where mismatch lifts
+       the output common mode and the NMOS reset gates lose their drive.
+     - noise and offset terms of the clamp
+     - PMOS reset gates of 300 um, which gain the drive that the NMOS gates lose, and a 450 um
+       bridge (the note on the output clamp).
+     - Row reset_gm_ron of ``signoff/operating.toml``, 30 seeds a corner, schematic: 0.075 to
+       0.215 at ss_cold, seed 13 of the old draw 0.264 on its own deck. CI: 0.009 at best
+       (ff_cold) and 0.221 at worst (ss_cold), met; settling at ss_hot rose to 38.1 ns from the
+       larger gates.
+   * - X6
+     - The merged netlist gave each side of the input pair one length draw, where the drawing
+       has sixteen, so the mismatch rows ran on about twice the pair's length spread.
+     - offset figure not the drawn circuit's
+     - ``merge_fingers.py --apart inp,inn`` keeps the pair's fingers as devices of their own.
+       The sinks, sources and cascodes stay merged, about 2 % of the offset's sigma
+       (the note on merged fingers).
+     - offset at tt, 30 seeds, extracted: -4.95 to +5.65 mV merged, -4.11 to +4.41 mV with the
+       pair apart, -4.02 to +3.68 mV with every matched device apart, and -3.88 to +4.14 mV
+       on Magic's netlist. tests/test_merge_fingers.py covers the option. CI, pair apart: -3.30 to
+       +3.15 mV (other draws, since the sampler gained a device).
+   * - X7
+     - ``make main`` on a fresh clone stopped at once, because build/merged/ota.spice did not
+       exist.
+     - the README's main command
+     - ``main`` depends on the extracted core and the flow.
+     - ``make main`` on a fresh clone with an empty HOME: exit 0 in 6 min 24 s, staircase at tt
+       0.1067 % FS.
+   * - F1
+     - The bias change leaves headroom near 19 mV at ss_hot and ff_hot, under the 30 mV row.
+     - dc_gain margin
+     - As X3; the row stays on the pending list with its best figure.
+     - As X3.
+   * - F2
+     - A failed operating point may not stop a wake-up run, so latches could start between
+       states.
+     - startup rows
+     - Both wake-up decks give ``optran 1 1 1 0 10u 0`` before ``run``, which deselects the
+       transient operating point.
+     - A copy of the startup deck that allowed Newton iteration alone did not converge, and
+       its run failed with both rows not measured (the note on the wake-up benches' run time).
+   * - F3
+     - A wake-up figure taken against the run's own last sample passes a circuit that settles
+       to a wrong value.
+     - startup rows
+     - None needed for the startup row, which holds every sample to 4 x input within 1.8 mV.
+       startup_mismatch takes the run's last sample, which must lie within 24 mV of 4 x input
+       and hold still over five cycles; a gain error is the gain and main rows' to catch.
+     - tests/test_post.py and the startup cases in tests/cases.
+   * - F4
+     - The integrators' DC tie could add its own kT/C to the phi1 term.
+     - noise
+     - The 1 Gohm ties are noisy=0 and the band is 10 kHz to 10 GHz, above the island's pole.
+     - tests/test_noise_integrator.py: sqrt(kT C) within 2 % on 1 and 2 pF.
+   * - F5
+     - The offset figures were read as the spread of the seeds, which would give 6.4 mV at
+       mean + 3 sigma.
+     - none
+     - The figures are signoff's mean -/+ 3 sigma, not the seeds' spread. The merged sinks
+       and sources draw their threshold from m times a finger's area.
+     - offset row as X6.
+   * - F6
+     - With every configuration side by side the CI run is bound by its total CPU time, about
+       40 minutes on this machine.
+     - CI time
+     - The wake-up benches and the side-by-side configurations are recorded attempts; the
+       row stays on the pending list (ci_time).
+     - CI on e617e21: 2591 s, with operating 805 s and the wattsense rows 2253 s side by side.
+   * - F7
+     - The resizing alone does not bring the worst clamp seed to 0.3 by a hand estimate.
+     - reset_gm_ron
+     - The PMOS gates gain drive where the NMOS gates lose it, which the estimate leaves out.
+     - Seed 13 of the old draw reran at 0.264 on its own deck (the note on the output clamp).

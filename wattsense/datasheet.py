@@ -303,7 +303,8 @@ def render(rows, corners, records, run_text, root=ROOT):
         "Typical is the figure at tt (1.2 V, 27 C). For a row with mismatch it is the range of the",
         "seeds, or mean -/+ 3 sigma. Worst is the figure that decides the row, with its corner.",
         "The extracted core is the OTA with both boost amplifiers as drawn and extracted, each",
-        "device's fingers merged; the other blocks are schematics with estimated wire loads.",
+        "device's fingers merged except the input pair's; the other blocks are schematics with",
+        "estimated wire loads.",
         "",
     ]
     lines = []

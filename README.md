@@ -26,17 +26,18 @@ vinn -Rs-[TG p1d]-+ pln -Cs (4 units)-+ sumn ---- in+          out- -+- voutn -[
 ```
 
 In phi1 the input plates track the shunt taps, the summing nodes are held at vcmi and the
-outputs at vcm. The summing-node switches open about 1 ns before the input switches. In phi2
+outputs at vcm. The PMOS reset gates take back on vcm the channel charge that the NMOS reset
+gates give at the edges of p1d, and a gate capacitor in the sampler holds the rest, so the vcm
+pin, which is shared with the ADC, moves by about 15 mV at the edges. The summing-node switches open about 1 ns before the input switches. In phi2
 the plates are shorted, so 4 vin appears between the outputs. The ADC's bottom plates open on
 the fall of phi2 and the sample is the voltage held 1.5 ns later. The track gates open at the
 start of phi1, and both plates are then reset to vcm.
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-26 (`make test` on commit dc02266). Every
-figure of the rows that the run on 3a77a85 also had is the same to the digits shown. The
+Figures from the clean-clone CI run of 2026-12-26 (`make test` on commit e617e21). The
 rows of `signoff/wattsense.toml` ran on the extracted OTA core, its fingers merged by
-`layout/merge_fingers.py`, with ctrl as its routed gates and every other block as its
+`layout/merge_fingers.py` except the input pair's, with ctrl as its routed gates and every other block as its
 schematic (signoff's own table calls these rows schematic, since each bench holds schematic
 blocks too). `doc/datasheet.md` is generated from the same run. The rows of
 `signoff/operating.toml` ran on the schematic of every block, because
@@ -47,21 +48,21 @@ Mismatch rows use the kit's fixed seeds. A row that is not met, or not built, st
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
 |---|---|---|---|---|---|
-| main_tt, staircase worst cycle error | at most 0.6 % FS | 0.107 % FS | (tt only) | met | extracted |
-| main_corners, staircase worst cycle error | at most 0.6 % FS | 0.107 % FS | 0.156 % FS (ff_cold) | met | extracted |
-| settling to 0.1 % | at most 40 ns | 28.5 ns | 35.8 ns (ss_hot) | met | extracted |
-| settling_stretch (gates nothing) | at most 20 ns | 28.5 ns | 35.8 ns (ss_hot) | missed, stretch | extracted |
-| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.236 to +0.159 % | -0.306 % (ff_cold) | met | extracted |
-| dc_gain | at least 75 dB | 94.1 dB | 87.3 dB (ss_hot) | met | extracted |
-| pm_diff | at least 55 deg | 88.5 deg | 87.8 deg (ff_cold) | met | extracted |
-| pm_cm | at least 55 deg | 103.7 deg | 101.5 deg (ss_cold) | met | extracted |
-| pm_boost_n | at least 55 deg | 74.6 deg | 72.8 deg (ff_cold) | met | extracted |
-| pm_boost_p | at least 55 deg | 64.6 deg | 64.1 deg (ss_cold) | met | extracted |
-| noise, input-referred, estimated from kT/C and .noise | at most 170 uV | 139.9 uV | 157.0 uV (ss_hot) | met | extracted |
-| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -4.95 to +5.65 mV | (tt only) | met | extracted |
-| power | at most 1.5 mW | 1.196 mW | (tt only) | met | extracted |
-| startup from 20 powered-down cycles, pd and preset from ctrl's gates | at most 20 cycles | 9 | 11 (ss_cold) | met | extracted |
-| model_agreement, model gain error less the transistors' | -0.1 to 0.1 pp | +0.035 pp | +0.067 pp (ss_cold) | met | model and extracted |
+| main_tt, staircase worst cycle error | at most 0.6 % FS | 0.115 % FS | (tt only) | met | extracted |
+| main_corners, staircase worst cycle error | at most 0.6 % FS | 0.115 % FS | 0.135 % FS (ff_cold) | met | extracted |
+| settling to 0.1 % | at most 40 ns | 30.4 ns | 38.1 ns (ss_hot) | met | extracted |
+| settling_stretch (gates nothing) | at most 20 ns | 30.4 ns | 38.1 ns (ss_hot) | missed, stretch | extracted |
+| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.244 to +0.141 % | -0.283 % (ff_cold) | met | extracted |
+| dc_gain | at least 75 dB | 93.7 dB | 86.6 dB (ss_hot) | met | extracted |
+| pm_diff | at least 55 deg | 88.5 deg | 87.9 deg (ff_cold) | met | extracted |
+| pm_cm | at least 55 deg | 101.3 deg | 98.4 deg (ss_cold) | met | extracted |
+| pm_boost_n | at least 55 deg | 74.4 deg | 72.6 deg (ff_cold) | met | extracted |
+| pm_boost_p | at least 55 deg | 64.6 deg | 64.2 deg (ss_cold) | met | extracted |
+| noise, input-referred, estimated from kT/C and .noise | at most 170 uV | 138.1 uV | 154.1 uV (ss_hot) | met | extracted |
+| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -3.30 to +3.15 mV | (tt only) | met | extracted |
+| power | at most 1.5 mW | 1.213 mW | (tt only) | met | extracted |
+| startup from the powered-down operating point, pd and preset from ctrl's gates | at most 20 cycles | 9 | 11 (ss_cold) | met | extracted |
+| model_agreement, model gain error less the transistors' | -0.1 to 0.1 pp | +0.029 pp | +0.064 pp (ss_cold) | met | model and extracted |
 | logic_errors, logic_checks, logic_reset | 0 errors, at least 100 checks, 0 unknowns | 0 errors, 1520 checks, 0 unknowns | (no corner) | met | testbench on RTL and model, reset test on RTL and gates |
 | flow_setup, flow_hold, flow_violations | slack at least 0 ns, 0 violations | | 29.25 ns setup, 0.111 ns hold, 0 violations (slow and fast) | met | routed ctrl |
 | rule_lu_b, rule_wide_space, rule_wide_checked | at most 20 um, 0 pairs, at least 1 pair | 11.54 um, 0 pairs, 3 pairs | (no corner) | met | layout |
@@ -70,18 +71,19 @@ The project's own rows, from the same run:
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
 |---|---|---|---|---|---|
-| model_settling, model against transistors 10 ns into phi2 | -2 to 2 ns | +0.27 ns | +1.71 ns (ss_cold) | met | model and extracted |
+| model_settling, model against transistors 10 ns into phi2 | -2 to 2 ns | +0.30 ns | +1.51 ns (ss_cold) | met | model and extracted |
 | startup_valid, first cycle flagged valid by ctrl less the wake-up cycles | at least 0 cycles | 9 | 7 (ss_cold) | met | extracted |
-| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.143 % FS | 0.147 % FS (ff_cold) | met | extracted |
-| boost_window_low, slower boost loop over the closed loop | at least 1 | 2.37 | 2.29 (ff_cold) | met | extracted |
-| boost_window_high, non-dominant pole over the faster boost loop | at least 1 | 24.6 | 19.2 (ss_cold) | met | extracted |
-| startup_mismatch, wake-up from 5 powered-down cycles, 3 seeds | at most 20 cycles | 13 | 14 (ff_cold) | met | extracted |
-| noise_fast_hot, noise at ff, bcs, 1.08 V, 105 C | at most 170 uV | (one case) | 168.3 uV | met | extracted |
-| headroom, least Vds - Vdsat of the output branches and boosters | at least 30 mV | 54.0 mV | 9.8 mV (ss_hot) | missed, pending | schematic |
-| cascode_current, least rising cascode current in a 75 mV step | at least 30 uA | 46.7 uA | 41.6 uA (ff_cold) | met | schematic |
-| cascode_current_82, the same in an 82 mV step | at least 30 uA | 40.2 uA | 35.0 uA (ff_cold) | met | schematic |
+| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.157 % FS | 0.177 % FS (ff_cold) | met | extracted |
+| boost_window_low, slower boost loop over the closed loop | at least 1 | 2.55 | 2.48 (ff_cold) | met | extracted |
+| boost_window_high, non-dominant pole over the faster boost loop | at least 1 | 24.0 | 18.9 (ss_cold) | met | extracted |
+| startup_mismatch, wake-up from the powered-down operating point, 3 seeds | at most 20 cycles | 10 | 12 (ss_cold) | met | extracted |
+| noise_fast_hot, noise at ff, bcs, 1.08 V, 105 C | at most 170 uV | (one case) | 167.0 uV | met | extracted |
+| vcm_kick, vcm pin against its mean over a late cycle at zero input | at most 20 mV | 13.4 mV | 14.8 mV (ff_cold) | met | extracted |
+| headroom, least Vds - Vdsat of the output branches and boosters | at least 30 mV | 37.4 mV | 19.2 mV (ff_hot) | missed, pending | schematic |
+| cascode_current, least rising cascode current in a 75 mV step | at least 30 uA | 50.1 uA | 44.9 uA (ff_cold) | met | schematic |
+| cascode_current_82, the same in an 82 mV step | at least 30 uA | 43.3 uA | 37.9 uA (ff_cold) | met | schematic |
 | step_error, each settled 300 mV step against 4 x 75 mV | -0.5 to 0.5 % | -0.020 % | -0.079 % (ff_hot) | met | schematic |
-| reset_gm_ron, output clamp in phi1, every seed of 30 | at most 0.3 | 0.048 | 0.52 (ss_cold) | missed, pending | schematic |
+| reset_gm_ron, output clamp in phi1, every seed of 30 | at most 0.3 | 0.017 to 0.027 | 0.221 (ss_cold) | met | schematic |
 
 ![The staircase at tt: the ADC sample against four times the input, and each cycle's error](doc/staircase_tt.png)
 
@@ -90,11 +92,13 @@ was made by `python3 -m wattsense.plot staircase` from the staircase run at tt o
 above (extracted core).
 
 Open, and on `signoff/pending` with their figures: the 30 mV saturation margin of the output
-branches, 9.8 mV at ss_hot and 12.8 mV at ff_hot (four recorded attempts); the output clamp's
-gm Ron at ss_cold, 0.52 on one seed of 30 with the larger input pair; the output common mode
-of the first samples after a preset start under mismatch; the planted booster fault, which no
-row catches since boost_n's pair was enlarged (a listed miss); and the CI time of 46 minutes
-against its 30 minute aim.
+branches, 19.3 mV at ss_hot and 19.2 mV at ff_hot with the tracking bias, which is within 0.3 mV
+of what the drawn core leaves any bias at 1.08 V (six recorded attempts); the output common
+mode of the first samples after a preset start under mismatch, -100.8 to +55.7 mV from vcm over
+the gain bench's 120 runs; the planted booster fault, which no row catches since boost_n's pair
+was enlarged (a listed miss); the CI time of 43 minutes against its 30 minute aim; and the
+parts not built yet (the drawn sampler, cmfb, bias and clkgen, the zero-input mode, the second
+channel).
 
 ## Budget
 
@@ -168,17 +172,19 @@ the signoff configuration, and the top level `wattsense` is included by the test
 | Block | Ports | Contents |
 |---|---|---|
 | wattsense | vdda vssa vinp vinn vcm ibias pd preset phi1 phi2 voutp voutn | top level, wiring and wire loads |
-| sampler | vinp vinn plp pln sump sumn voutp voutn vcm vcmi p1e p1eb p1d p1db p2 p2b vdda vssa | input gates, plate short, Cs as 4 cap_cmim units of 0.25 pF a side, Cf as 1 unit, summing-node switches (NMOS with a PMOS partner), output reset gates and the bridge between the outputs |
+| sampler | vinp vinn plp pln sump sumn voutp voutn vcm vcmip vcmin p1e p1eb p1d p1db p2 p2b vdda vssa | input gates, plate short, Cs as 4 cap_cmim units of 0.25 pF a side, Cf as 1 unit, summing-node switches (NMOS with a PMOS partner), output reset gates (200 um NMOS, 300 um PMOS) and the 450 um bridge between the outputs, a 6 pF NMOS gate capacitor on vcm |
 | ota | inp inn outp outn ctl vbp vbpc vbn vbnc xp xn yp yn gnp gnn gpp gpn vdda vssa | 500 uA tail, PMOS input pair of 4 instances a side in common-centroid order, folding sinks split into a fixed part (vbn) and a CMFB part (ctl), 140 uA cascode branches driven by the boosters, 0.47 pF between the outputs for the noise bandwidth; drawn |
 | boost_n | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | PMOS-input folded-cascode booster for the NMOS cascodes, common-mode loop against vbnc, 140 fF on each output; drawn |
 | boost_p | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | NMOS-input folded-cascode booster for the PMOS cascodes, common-mode loop against vbpc; drawn |
 | cmfb | outp outn vcm vbn ctl preset p1 p1b p2 p2b vdda vssa | switched-capacitor CMFB, Cc = Cr = 50 fF |
-| bias | ibias pd vbp vbpc vbn vbnc vcmi vdda vssa | wide-swing cascode bias, start-up, power-down clamps, vcmi replica |
+| bias | ibias pd vbp vbpc vbn vbnc vcmi vdda vssa | wide-swing cascode bias whose cascode and vcmi levels sit on triode replicas of the sinks and sources, a 40 uA vbp replica branch, start-up, power-down clamps |
 | clkgen | phi1 phi2 p1e p1eb p1d p1db p2 p2b vdda vssa | buffers, p1d delay, p2 gated by p1d |
 | adc_load | inp inn vcm ck rst vdda vssa | the ADC's sampling capacitors (2 units a side), bottom-plate switches on ck, track gates and reset on rst |
 
 The sampler's plate nodes (plp, pln) and the cascode nodes of the OTA are ports so that the
-amplify-phase testbenches can tie and probe them.
+amplify-phase testbenches can tie and probe them. Each side's summing-node switches return to a
+pin of their own (vcmip, vcmin), which the top level ties to vcmi, so that the noise testbench
+can read the island's charge from the switch current.
 
 ## Control logic
 
@@ -199,8 +205,8 @@ gate-level netlist drives pd and preset of the transistor circuit in the startup
 
 With en high, pd is released on the next rise of phi1, which starts cycle 0. preset stays high
 through cycle 5 and falls on the rise of phi1 that starts cycle 6. valid is first set for the
-sample of cycle 18. The worst wake-up under mismatch was 14 cycles (startup_mismatch), so the
-count leaves 4 cycles of margin. With en low, pd and preset are asserted on the next rise of
+sample of cycle 18. The worst wake-up under mismatch was 14 cycles when the count was set, and
+12 in the CI run on e617e21 (startup_mismatch), so the count leaves 4 to 6 cycles of margin. With en low, pd and preset are asserted on the next rise of
 phi1, so the front end powers down within a cycle, and valid falls on the next fall of phi1.
 
 The input is sampled on the fall of phi1 and reaches the ADC at the next fall of phi2. valid
@@ -315,6 +321,16 @@ booster fault at ff_cold the loop crossed unity at 256.06 MHz with them and 256.
 Magic's netlist, both at 59.32 deg (doc/notes/merged-fingers.md, where a first cut with ng lost
 17 % of the gate capacitance). `signoff/core.toml` simulates Magic's netlist as it is.
 
+The ota's input pair is the exception (`--apart inp,inn`): its 32 fingers stay devices of their
+own, because the kit draws each instance's length and width shifts once whatever its m, and a
+2 nm length draw on the pair's 0.18 um moves the offset. With the pair merged into one device a
+side, offset at tt read -4.95 to +5.65 mV (mean -/+ 3 sigma of 30 seeds); with its fingers apart,
+-4.11 to +4.41 mV, where Magic's netlist, every finger apart, read -3.88 to +4.14 mV (the merged
+ota then holds 43 transistors, and a run takes about 12 % longer). The folding sinks (l 1.5 um)
+and PMOS sources (l 0.5 um) stay merged, since their length draws come to about 2 % of the
+offset's sigma, and so do the cascodes, whose share is divided by their own gain
+(doc/notes/merged-fingers.md).
+
 ### Layout rules
 
 `python3 -m wattsense.layout_rules GDS [GDS ...]` measures two of the kit's rules on the drawn
@@ -357,14 +373,15 @@ without a tie in its top cell, or a run with no N+ area outside NWell.
 
 Five planted faults run in CI as `[[fault]]` entries of `signoff/wattsense.toml`. Each is a patch
 in `tests/faults/` that signoff applies to a copy of the project before its build (`make
-extracted` for the circuit and layout faults). The figures are from the CI run on dc02266.
+extracted` for the circuit and layout faults). The figures are from the CI run on e617e21,
+except the model bench's, which comes from the run on dc02266.
 
 | Patch | What it plants | Must fail |
 |---|---|---|
-| boost_n_load_cap.patch | boost_n drawn and netlisted without its two 140 fF output loads | pm_boost_n; a listed miss since the larger booster (59.3 to 63.5 deg without the loads) |
-| ota_diff_cap_dropped.patch | the ota's 0.47 pF capacitor between its outputs left out of its netlist and layout | noise_fast_hot (caught: 175.8 uV) |
+| boost_n_load_cap.patch | boost_n drawn and netlisted without its two 140 fF output loads | pm_boost_n; a listed miss since the larger booster (59.1 to 63.3 deg without the loads) |
+| ota_diff_cap_dropped.patch | the ota's 0.47 pF capacitor between its outputs left out of its netlist and layout | noise_fast_hot (caught: 173.3 uV) |
 | ota_tie_row_dropped.patch | the substrate tie row between the folding sinks and the NMOS cascodes left out of the ota | rule_lu_b (caught: 29.6 um) |
-| pmos_cascodes_unboosted.patch | the ota's PMOS cascode gates wired to vbpc, boost_p's common-mode reference, instead of to boost_p's outputs; the operating point stays, the boost is lost | dc_gain (caught: 66.6 to 71.1 dB over the corners). The model bench on a patched copy at tt (`signoff sim`) read A0 70.9 dB instead of 94.2 dB and a gain error of -0.179 % against the transistors' -0.212 %, so the model follows the slip |
+| pmos_cascodes_unboosted.patch | the ota's PMOS cascode gates wired to vbpc, boost_p's common-mode reference, instead of to boost_p's outputs; the operating point stays, the boost is lost | dc_gain (caught: 66.2 to 70.5 dB over the corners). The model bench on a patched copy at tt (`signoff sim`) read A0 70.9 dB instead of 94.2 dB and a gain error of -0.179 % against the transistors' -0.212 %, so the model follows the slip |
 | valid_early.patch | ctrl raises valid one cycle early (the wake count compared one short) | logic_errors (caught: 7 failed checks) |
 
 ## Running
@@ -386,7 +403,7 @@ Three configurations are judged:
 
 | Command | What it does |
 |---|---|
-| `make main` | the 100-cycle staircase at typical, printing each cycle's input, sample and error, and writing `build/staircase_tt.png` |
+| `make main` | draws, extracts and merges the core and runs the flow if they are not built, then the 100-cycle staircase at typical, printing each cycle's input, sample and error, and writing `build/staircase_tt.png` |
 | `make layout` | draws the OTA core into `build/layout/` and its picture into `doc/core_layout.png` |
 | `make extracted` | extracts the drawn core with `signoff extract` and merges each device's fingers into `build/merged/`, the netlists that the benches simulate |
 | `make flow` | ctrl through the stock OpenROAD flow into `build/flow`, and its gates as `build/flow/ctrl.spice` |
@@ -394,30 +411,25 @@ Three configurations are judged:
 | `make linearity`, `make dvfs-record` | the model's long records at the tt parameters of a model bench run, written to `doc/records/` and `doc/model_linearity.png` |
 | `make datasheet RUN=folder RUN_TEXT="..."` | copies a finished `make test`'s tables to `doc/run/`, plots its curves into `doc/` and writes `doc/datasheet.md` |
 | `make crossings` | each block's shortest bench at the six crossings of `sweeps/crossings.toml`, outside CI (see `doc/crossings.rst`) |
-| `make test` | rebuilds the gm/ID tables, runs the Python tests, draws, extracts and merges the OTA core, runs the flow on ctrl, runs `signoff run` on each configuration in `signoff/` and prints the pending list |
+| `make test` | rebuilds the gm/ID tables, runs the Python tests, draws, extracts and merges the OTA core, runs the flow on ctrl, runs `signoff run` on the three configurations in `signoff/` side by side and prints the pending list |
 
 They install the Python packages they use with pip. On a machine without make or git, `.ci/run`
 installs them with apt-get before it calls `make test`.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone on this
 8-core machine with an empty HOME and nothing else running (`env -i PATH="$PATH"
-PDK_ROOT="$PDK_ROOT" HOME= bash .ci/run`), the CI run of 2026-12-26 on commit dc02266 took
-2751 s (46 minutes) and ended with exit 0: `signoff/core.toml` SIGNOFF PASS,
+PDK_ROOT="$PDK_ROOT" HOME= bash .ci/run`), the CI run of 2026-12-26 on commit e617e21 took
+2591 s (43 minutes) and ended with exit 0: `signoff/core.toml` SIGNOFF PASS,
 `signoff/operating.toml` and `signoff/wattsense.toml` SIGNOFF OPEN with everything that failed on
-the pending list. `make flow` took 60 s, `signoff/operating.toml` 435 s for its rows, and
-`signoff/wattsense.toml` 1935 s for its rows and 273 s for its five faults. That is 16 minutes
-over the 30 minute aim, and it stands on the pending list (ci_time). A final run on commit
-931a109, after only the documents and the datasheet generator's wording changed, took 2662 s
-(44 minutes) with exit 0, and its tables equal those of the run on dc02266 in every value. A last run on a fresh clone of
-commit 1cf0e78 took 2588 s (43 minutes) with exit 0, all 30 rows of `signoff/wattsense.toml`
-met and four of five faults caught.
-The run on 947cf41,
-before ctrl and the model, took 1870 s. The startup testbench with ctrl's routed gates takes 13
-to 14 minutes a corner alone (about 3 before, when the bench's own sources drove pd and
-preset), and in the run its four corners took 16 to 18 minutes side by side; the four model
-bench runs take 3 to 4 minutes each. The other long poles are the 120 gain runs, the four
-100-cycle staircases, the 12 wake-up runs under mismatch and the 120 output-clamp runs of
-`signoff/operating.toml`.
+the pending list. The three configurations ran side by side: `signoff/operating.toml` took 805 s
+for its rows, and `signoff/wattsense.toml` 2253 s for its rows and 279 s for its five faults.
+That is 13 minutes over the 30 minute aim, and it stands on the pending list (ci_time). The
+rows of `signoff/wattsense.toml` alone take about 15,000 s of CPU, so they cannot end in under
+31 minutes on 8 cores. The largest parts are the 120 gain runs (about 3,500 s), the four
+wake-up runs with ctrl's routed gates (about 10 minutes each now that they start from the
+powered-down operating point, 15 minutes before) and the four 100-cycle staircases (about 8
+minutes each). doc/notes/ci-time.md holds the ledger and the attempts. Earlier runs took 2588
+to 2751 s with the configurations one after another.
 
 ## Documents
 

@@ -90,3 +90,7 @@ bought 0.9 uV for twice boost_n's area and current. Neither was kept. The noise 
 noise_fast_hot rows hold on the extracted core at 155.0 and 169.8 uV; the 165 uV aim for the
 crossing is not met, and a drawn sampler that adds capacitance to the summing nodes will take
 the crossing over 170 uV unless its wiring stays below what the schematic estimates.
+
+In the clean-clone CI run on commit e617e21, with the sampler's new output reset and vcm
+capacitor and the tracking bias, the extracted core read 138.1 uV at tt, 154.1 at ss_hot, 145.1
+at ff_cold, 135.2 at ss_cold and 167.0 uV at the crossing (phi1 141.2, phi2 89.2 uV).

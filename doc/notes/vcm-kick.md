@@ -146,9 +146,15 @@ gates' charge then lands ahead of the NMOS gates'. The driver was kept as it was
 0.3 ns edge that the switch gates allow. The edges were read by a probe deck that is not
 committed.
 
+## Extracted
+
+In the clean-clone CI run on commit e617e21, with the OTA core extracted, the vcm row read 13.4,
+13.0, 14.8 and 12.7 mV at tt, ss_hot, ff_cold and ss_cold, settling 38.1 ns at ss_hot, and
+reset_gm_ron (schematic) at most 0.221, at ss_cold.
+
 ## Status
 
-Met on the schematic at the four corners. The bench runs without mismatch. Under mismatch the OTA's
+Met on the schematic and on the extracted core at the four corners. The bench runs without mismatch. Under mismatch the OTA's
 common-mode current in phi1 is larger (36 uA at ss_cold on seed 13 of the output clamp bench before
 the change, 3.3 cycles after a preset start), and it lifts the pin by that current times the 1 kohm
 for the whole of phi1. That level follows the common-mode loop's settling
