@@ -145,4 +145,7 @@ which costs the noise row its margin at ff_hot, or less current in the output br
 
 The vbp replica branch was later widened to 40 uA at the same densities (the note on the output
 common mode under mismatch). With it, `signoff sim signoff/operating.toml headroom --corner
-ss_hot,ff_hot` read 19.3 mV at ss_hot and 19.1 mV at ff_hot, with dc_gain 86.6 and 85.3 dB.
+ss_hot,ff_hot` read 19.3 mV at ss_hot and 19.1 mV at ff_hot, with dc_gain 86.6 and 85.3 dB. The
+branch was taken back to 10 uA, because the whole circuit's operating point then failed in
+several runs. The clean-clone CI run on commit e617e21, with the bias of attempt 6, read 37.4 mV
+at tt, 19.3 at ss_hot, 41.5 at ff_cold, 33.2 at ss_cold, 19.2 at ff_hot and 35.5 at sf.

@@ -83,6 +83,8 @@ xdc is a new instance in the sampler, so the seeds after the change are other dr
 
 ## Status
 
-Met on the schematic at the four corners of the row, in one attempt. The extracted core was not
-run. noise_fast_hot keeps 1.0 uV on the schematic, and it read 170.3 uV on the same tree with the
-sampler as it was.
+Met on the schematic at the four corners of the row, in one attempt. noise_fast_hot keeps 1.0 uV
+on the schematic, and it read 170.3 uV on the same tree with the sampler as it was. In the
+clean-clone CI run on commit e617e21 the row read 0.009 to 0.221 (ss_cold seed 19) on the
+schematic, and with the OTA core extracted noise_fast_hot read 167.0 uV, settling 38.1 ns at
+ss_hot and offset -3.30 to +3.15 mV at tt.

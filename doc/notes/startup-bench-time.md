@@ -100,4 +100,6 @@ The three samples ran one after the other in each copy, and the two copies side 
 
 ## Status
 
-Applied to both benches. A whole CI run has not been made with them.
+Applied to both benches. In the clean-clone CI run on commit e617e21 (extracted core, with the
+bias and sampler changes of that run) startup read 8 to 11 cycles with valid 7 to 10 cycles after
+the wake-up, and startup_mismatch 7 to 12 cycles, with no failed operating point in either.
