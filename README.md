@@ -98,7 +98,7 @@ branches, 19.3 mV at ss_hot and 19.2 mV at ff_hot with the tracking bias, which 
 of what the drawn core leaves any bias at 1.08 V (six recorded attempts); the output common
 mode of the first samples after a preset start under mismatch, -100.8 to +55.7 mV from vcm over
 the gain bench's 120 runs; the planted booster fault, which no row catches since boost_n's pair
-was enlarged (a listed miss); the CI time of 43 minutes against its 30 minute aim; and the
+was enlarged (a listed miss); the CI time of 43 to 47 minutes against its 30 minute aim; and the
 parts not built yet (the drawn sampler, cmfb, bias and clkgen, the zero-input mode, the second
 channel).
 
@@ -432,7 +432,10 @@ rows of `signoff/wattsense.toml` alone take about 15,000 s of CPU, so they canno
 wake-up runs with ctrl's routed gates (about 10 minutes each now that they start from the
 powered-down operating point, 15 minutes before) and the four 100-cycle staircases (about 8
 minutes each). doc/notes/ci-time.md holds the ledger and the attempts. Earlier runs took 2588
-to 2751 s with the configurations one after another.
+to 2751 s with the configurations one after another. A last run on a fresh clone of commit
+b05b463, after only documents changed, took 2812 s (47 minutes) with exit 0 (the rows of
+`signoff/wattsense.toml` 2462 s, `signoff/operating.toml` 825 s, the faults 293 s), and its tables
+equal those of the run on e617e21 in every value.
 
 ## Documents
 

@@ -67,4 +67,6 @@ devices in clkgen and adc_load, which every transient simulates, or a shorter re
 transient in the AC benches once the output common mode settles in fewer cycles (the note on
 the output common mode under mismatch). A first start of the same CI run on commit 2cb34dd was
 stopped after 27 minutes, because the operating point of the whole circuit failed in several
-runs with the vbp replica branch at 40 uA.
+runs with the vbp replica branch at 40 uA. A last run on a fresh clone of commit b05b463, after
+only documents changed, took 2812 s with the same figures, so the time moves by about 8 %
+between runs of the same tree on this machine.
