@@ -1,9 +1,9 @@
-* amplify-phase steady state for the ac, stability and noise benches.
-* phases are static; the bench-only dc elements at the summing nodes, the plates and ctl
-* set the operating point that the clocked circuit reaches and vanish in band.
+* amplify-phase circuit for the ac, stability and noise benches. it first runs clocked from a
+* preset start (clk = 1, benches/reference.ngs), then its phases are held and the bench-only dc
+* elements at the summing nodes, the plates and ctl set the operating point that the clocked run
+* reached. they are open while it runs clocked and vanish in band once held.
 
 .include netlist/wattsense.spice
-.include benches/reference.inc
 
 vdd vdda 0 {vdd}
 vss vssa 0 0
@@ -16,19 +16,21 @@ vdropn rail srcn 0
 rtapp srcp vinp 200
 rtapn srcn vinn 200
 
-* static phases: phi2 unless a bench sets ph1 = 1
+* phases: clocked while clk = 1, then held in phi2, or in phi1 if a bench sets ph1 = 1
+.param clk = 1
 .param ph1 = 0
-vp1e p1e 0 {ph1 * vdd}
-vp1eb p1eb 0 {(1 - ph1) * vdd}
-vp1d p1d 0 {ph1 * vdd}
-vp1db p1db 0 {(1 - ph1) * vdd}
-vp2 p2 0 {(1 - ph1) * vdd}
-vp2b p2b 0 {ph1 * vdd}
-vck ck 0 {(1 - ph1) * vdd}
-vrst rst 0 {ph1 * vdd}
-vpre preset 0 0
-vpd pd 0 0
+vphi1 phi1s 0 pulse({clk ? vdd : ph1 * vdd} {clk ? 0 : ph1 * vdd} 47n 0.2n 0.2n 52.8n 100n)
+vphi2 phi2s 0 pulse({clk ? 0 : (1 - ph1) * vdd} {clk ? vdd : (1 - ph1) * vdd} 50n 0.2n 0.2n 46.8n 100n)
+vpre pres 0 pwl(0 {clk * vdd} 60n {clk * vdd} 60.2n 0)
+vpd pds 0 0
+rphi1 phi1s phi1 50
+rphi2 phi2s phi2 50
+rrst phi1s rst 50
+rck phi2s ck 50
+rpd pds pd 50
+rpre pres preset 50
 
+xclk phi1 phi2 p1e p1eb p1d p1db p2 p2b vdda vssa clkgen
 xsmp vinp vinn plp pln sump sumn voutp voutn vcm vcmip vcmin p1e p1eb p1d p1db p2 p2b vdda vssa sampler
 * ammeters on each side's summing-node switches
 vqp vcmi vcmip 0
@@ -64,17 +66,17 @@ ippn 0 gpna dc 0 ac 0
 * plates to the rail, ctl to its charge-balance value
 .param vsum = 0.5
 vsumref sumref 0 {vsum}
-rdcsp sump sumref 100meg noisy=0
-rdcsn sumn sumref 100meg noisy=0
-rdcpp plp srcp 100meg noisy=0
-rdcpn pln srcn 100meg noisy=0
+rdcsp sump sumref {clk ? 1e15 : 100meg} noisy=0
+rdcsn sumn sumref {clk ? 1e15 : 100meg} noisy=0
+rdcpp plp srcp {clk ? 1e15 : 100meg} noisy=0
+rdcpn pln srcn {clk ? 1e15 : 100meg} noisy=0
 bctl ctlref 0 v = v(vbn) + (v(voutp) + v(voutn)) / 2 - v(vcm)
-rctl ctlref ctl 10meg noisy=0
+rctl ctlref ctl {clk ? 1e15 : 10meg} noisy=0
 
 * slow differential servo: holds the output difference at vdm (0 unless a bench sets it)
 .param vdm = 0
 bdm dm0 0 v = v(voutp) - v(voutn) - {vdm}
 rdm dm0 dm1 1g noisy=0
 cdm dm1 0 1
-gdmp 0 sump dm1 0 1u
-gdmn sumn 0 dm1 0 1u
+gdmp 0 sump dm1 0 {clk ? 0 : 1u}
+gdmn sumn 0 dm1 0 {clk ? 0 : 1u}

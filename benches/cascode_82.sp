@@ -9,5 +9,7 @@ set cascode
 .endc
 
 .param vstep = 0.082
+* 0.5 ns step limit, the figures are the slewing current and the settled step
+.tran 0.5n 1006n
 .include benches/settling.inc
 .end

@@ -13,8 +13,8 @@ vpre pres 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 
 .save v(phi1) v(phi2) v(srcp) v(srcn) v(voutp) v(voutn) v(vcm)
 + v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
-* 0.5 ns step limit for run time, the held samples are read between edges
-.tran 0.5n 502n
+* 1 ns step limit, the held samples are read between edges
+.tran 1n 502n
 
 .control
 run

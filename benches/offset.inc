@@ -1,5 +1,4 @@
-* offset body: both taps on vcore, the held sample divided by 4. a deck that sets clamp before
-* this file also prints the output clamp's gm ron, which needs the ota's schematic
+* offset body: both taps on vcore, the held sample divided by 4
 .include netlist/wattsense.spice
 .include benches/frontend.inc
 
@@ -12,8 +11,8 @@ vpd pds 0 0
 vpre pres 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 
 .save v(voutp) v(voutn) v(vcm) v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
-* 0.5 ns step limit for run time, the held samples are read between edges
-.tran 0.5n 330n
+* 1 ns step limit, the held samples are read between edges
+.tran 1n 330n
 
 .control
 run
@@ -25,15 +24,4 @@ let vos_mv = held / 4 * 1000
 let first_ocm_mv = first_ocm * 1000
 echo "vos_mv = $&vos_mv"
 echo "first_ocm_mv = $&first_ocm_mv"
-
-if $?clamp
-  * output clamp in phi1: one side's pair gm times the reset gates' differential resistance
-  let gm_side = @n.xdut.xota.xm1a.nsg13_lv_pmos[gm] + @n.xdut.xota.xm1b.nsg13_lv_pmos[gm]
-+ + @n.xdut.xota.xm1c.nsg13_lv_pmos[gm] + @n.xdut.xota.xm1d.nsg13_lv_pmos[gm]
-  * the bridge between the outputs counts twice in the differential half circuit
-  let g_reset = @n.xdut.xsmp.xrpn.nsg13_lv_nmos[gds] + @n.xdut.xsmp.xrpp.nsg13_lv_pmos[gds]
-+ + 2 * @n.xdut.xsmp.xrb.nsg13_lv_nmos[gds]
-  let gm_ron = gm_side / g_reset
-  echo "gm_ron = $&gm_ron"
-end
 .endc

@@ -2,11 +2,16 @@
 * this file also prints the least vds - vdsat of the core, which needs its schematic
 .include benches/amplify.inc
 
-* inputs from vcmi, with the slow servo and the ac drive split across them
+* ota inputs on the summing nodes while clocked, then from vcmi, with the slow servo and the ac
+* drive split across them
 vacin acin 0 dc 0 ac 0.5
 edms dms 0 dm1 0 0.5
-eip oinp vcmi acin dms 1
-ein oinn vcmi dms acin 1
+eip drvp vcmi acin dms 1
+ein drvn vcmi dms acin 1
+rdrvp drvp oinp {clk ? 1e15 : 1m}
+rdrvn drvn oinn {clk ? 1e15 : 1m}
+rlkp oinp sumn {clk ? 1m : 1e15}
+rlkn oinn sump {clk ? 1m : 1e15}
 
 .control
 source benches/reference.ngs

@@ -12,7 +12,7 @@ vpd pds 0 0
 vpre pres 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 
 .save i(vdd) v(vdda) v(voutp) v(voutn) v(vcm)
-.tran 0.1n 1200n
+.tran 1n 1200n
 
 .control
 run

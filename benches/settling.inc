@@ -13,7 +13,6 @@ vpd pds 0 0
 vpre pres 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 
 .save v(phi2) v(voutp) v(voutn) v(vcm) v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
-.tran 0.05n 1006n
 
 .control
 run

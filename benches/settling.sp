@@ -4,5 +4,7 @@
 .include benches/frontend.inc
 
 .param vstep = 0.075
+* 0.2 ns step limit, the settling time is read to about 0.02 ns
+.tran 0.2n 1006n
 .include benches/settling.inc
 .end

@@ -21,12 +21,12 @@ xctrl phi1 rst_n en cal pds pres valid cal_flag vdda vssa ctrl
 
 .save v(phi1) v(phi2) v(srcp) v(srcn) v(voutp) v(voutn) v(vcm) v(valid) v(pd) v(preset)
 + v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)
-* 0.5 ns step limit for run time, the held samples are read between edges
-.tran 0.5n 3602n
+* 1 ns step limit, the held samples are read between edges
+.tran 1n 2802n
 
 .control
 * no transient operating point: a failed one must stop the run, because it would leave
-* ctrl's flip-flops and clkgen's keepers between states instead of in the powered-down state
+* ctrl's flip-flops between states instead of in the powered-down state
 optran 1 1 1 0 10u 0
 run
 let vind = v(srcp) - v(srcn)

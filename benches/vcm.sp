@@ -12,8 +12,8 @@ vpd pds 0 0
 vpre pres 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 
 .save v(vcm)
-* 0.05 ns step limit, the kick lasts a few ns
-.tran 0.05n 402n
+* 0.2 ns step limit, the edges that make the kick take far shorter steps
+.tran 0.2n 402n
 
 .control
 run

@@ -74,10 +74,11 @@ the changed plan.
      - A feedback element from output to input in an AC bench forces the input common mode,
        and the summing nodes and ctl float in the amplify configuration.
      - dc_gain, phase margins
-     - The amplify-phase benches tie the summing nodes through 100 Mohm to the level that a
-       clocked reference in the same deck reaches at the end of phi2, and ctl to its
-       charge-balance value through 10 Mohm. Each compares its operating point with that
-       reference and prints no figure beyond 20 mV.
+     - The amplify-phase benches first run their own circuit clocked for three cycles from a
+       preset start, then hold its phases and tie the summing nodes through 100 Mohm to the
+       level that they reached at the end of phi2, and ctl to its charge-balance value through
+       10 Mohm. The ties are open while the circuit runs clocked. Each bench compares its
+       operating point with the clocked run and prints no figure beyond 20 mV.
      - Every AC and noise bench at every corner. The largest difference was 11.6 mV, at
        ss_hot. Before the tie was moved off vcmi, the summing nodes sat 36 mV below the
        transient at tt.

@@ -7,34 +7,22 @@ xk2n ke kb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 $ two 24 um bottom plate gat
 xk2p ke kb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the nmos
 
 * rst buffer
-xr1n rb rst vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ light load on the 50 ohm source
-xr1p rb rst vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the nmos
-
-* track gate split
-xsun su rb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
-xsup su rb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
-xsvn sv vdda rb vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ always-on gate, matches the inverting leg delay
-xsvp sv vssa rb vdda sg13_lv_pmos w=2u l=0.13u ng=1
-xskn1 sv su vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper, a third of the legs, pulls the edges together
-xskp1 sv su vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xskn2 su sv vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-xskp2 su sv vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xr1n rb rst vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ about 10 ff on the 50 ohm source
+xr1p rb rst vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the nmos
 
 * track gate drivers
-xgn tg su vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1 $ two 48 um nmos gates
-xgp tg su vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ twice the nmos
-xgbn tgb sv vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1 $ two 48 um pmos gates
-xgbp tgb sv vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ twice the nmos
+* tg is taken from tgb, so the pmos halves open one stage ahead of the nmos halves
+* the other order leaves about 20 fc more on the plates, which the reset returns to vcm before p1d
+xgbn tgb rb vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1 $ two 48 um pmos gates and the reset pull-up
+xgbp tgb rb vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ twice the nmos
+xgn tg tgb vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1 $ two 48 um nmos gates
+xgp tg tgb vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ twice the nmos
 
-* reset delay chain
-xl1n l1 tgb vssa vssa sg13_lv_nmos w=0.5u l=0.4u ng=1 $ long channel, the track gates open before the reset closes
-xl1p l1 tgb vdda vdda sg13_lv_pmos w=1u l=0.4u ng=1
-xl2n l2 l1 vssa vssa sg13_lv_nmos w=0.5u l=0.4u ng=1
-xl2p l2 l1 vdda vdda sg13_lv_pmos w=1u l=0.4u ng=1
-xl3n rdb l2 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ four reset gates
-xl3p rdb l2 vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the nmos
-xl4n rd rdb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ four reset gates
-xl4p rd rdb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the nmos
+* reset driver
+* the pull-up is fed from tgb through a pmos on tg, so the reset closes only once both halves are off
+* the pull-down on rb opens the reset at the end of rst together with the pmos halves
+xrdn rd rb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ four 4 um reset gates
+xrdp rd tg tgb vdda sg13_lv_pmos w=2u l=0.13u ng=1 $ source on tgb, not vdda
 
 * track gates, open at the start of rst, after the bottom plates
 xtpn inp tg topp vssa sg13_lv_nmos w=48u l=0.13u ng=6 $ wide because both halves are near threshold at mid swing at ss_cold; their charge lands in rst

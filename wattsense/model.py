@@ -315,11 +315,15 @@ def bench_text(name):
 
 OPEN_LOOP = """.include benches/amplify.inc
 
-* inputs from vcmi as in benches/ota_ac.inc, sweep past the unity-gain frequency
+* inputs as in benches/ota_ac.inc, sweep past the unity-gain frequency
 vacin acin 0 dc 0 ac 0.5
 edms dms 0 dm1 0 0.5
-eip oinp vcmi acin dms 1
-ein oinn vcmi dms acin 1
+eip drvp vcmi acin dms 1
+ein drvn vcmi dms acin 1
+rdrvp drvp oinp {clk ? 1e15 : 1m}
+rdrvn drvn oinn {clk ? 1e15 : 1m}
+rlkp oinp sumn {clk ? 1m : 1e15}
+rlkn oinn sump {clk ? 1m : 1e15}
 
 .control
 source benches/reference.ngs
@@ -355,7 +359,7 @@ vpd pds 0 0
 vpre pres 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 
 .save v(phi2) v(xdut.p2)
-.tran 0.02n 200n
+.tran 0.2n 200n
 .meas tran t_phi2 when v(phi2)={vdd/2} rise=2
 .meas tran t_p2 when v(xdut.p2)={vdd/2} rise=2"""
 

@@ -46,14 +46,25 @@ ota_ac deck at tt took 59 s for the reference alone and 100 s in all.
 | 3 | the reference transient of the AC benches capped at 0.5 ns instead of 0.1 ns | ota_ac 120 s to 118 s, pm_diff 89 s to 96 s at tt: the step is set by the clock edges, not by the cap; taken back |
 | 4 | KLU instead of Sparse for the gain deck | 25.5 s to 22.8 s of CPU; not taken, because KLU breaks .noise and one solver for every deck keeps the figures comparable |
 | 5 | reltol 3e-4 or 1e-3, trtol 14 or 28 on the gain deck | 14 to 33 % less CPU, but the held samples moved by 0.007 to 0.016 % of the 300 mV step, which the gain rows measure; not taken |
+| 6 | reltol 3e-5, 1e-4, 3e-4 and 1e-3 on seed 1 of the gain deck at tt, as a tolerance study | gain_error -0.0381, -0.0402, -0.0451 and -0.0528 %, 30.4, 25.7, 19.3 and 14.9 s; reltol stays at 1e-4, because the settling rows read a 0.1 % band (300 uV) and 3e-4 allows 180 uV a step on a 0.6 V node |
+| 7 | step limit of the clocked benches that read held samples (gain, staircase, staircase_mismatch, startup, startup_mismatch, offset, reset_clamp) from 0.5 ns to 1, 2, 5 and 10 ns on the same gain deck | 21.1, 20.0, 20.5 and 20.4 s against 25.7 s; gain_error -0.0395 and -0.0388 % at 1 and 2 ns, within the tolerance study's spread, but -0.034 and -0.031 % at 5 and 10 ns, where the high held sample moved by 20 uV. 1 ns taken: staircase at tt 0.115389 to 0.114812 % FS |
+| 8 | the amplify-phase benches run their own circuit clocked for the three reference cycles, then hold its phases (one front end in the deck instead of a clocked copy beside the static one) | pm_diff at tt 63.5 s to 30.3 s; pm_diff 88.5143 to 88.5144 deg, noise 138.071 to 138.071 uV, dc_gain 93.7017 to 93.7017 dB, pm_cm 101.256 to 101.29 deg, pm_boost_n 74.3637 to 74.3637 deg, pm_boost_p 64.5709 to 64.5647 deg, headroom 37.4055 to 37.4055 mV; the reference transient at a 1 ns step limit moved vsum by 0.05 mV. Taken |
+| 9 | the reference over two cycles instead of three | vsum 1.6 mV and the output cm 5 mV off the three-cycle value; not taken |
+| 10 | settling at a 0.2 ns step limit instead of 0.05 ns; the cascode benches at 0.5 ns | settling at tt 114 s to 36 s, t_settle 30.388 to 30.368 ns; cascode at tt 26 s, min_cascode_ua 50.08 to 49.94, step_error -0.01967 to -0.01964 %. Taken |
+| 11 | vcm at 0.2 ns instead of 0.05 ns, power at 1 ns instead of 0.1 ns, the model's clock-delay deck at 0.2 ns instead of 0.02 ns | vcm_kick at tt 13.3768 to 13.3791 mV in 23 s instead of 47; power 1.21286 mW both, 43 s instead of 89; clock delay 0.258 ns both, 14 s instead of 50. Taken |
+| 12 | reset_clamp as its own deck, read 30 ns into the first phi1 after the preset cycle (130 ns) | gm_ron at ss_cold seed 19 read 0.255 against 0.221 at 330 ns, because the output cm has not settled; the deck reads at 330 ns as before (0.2211) |
+| 13 | both wake-up benches end at 2802 ns, 27 cycles after the release, instead of 3602 and 3102 ns (doc/notes/startup-bench-time.md) | startup at tt: wake_cycles 9 and first_valid_cycle 18 as before |
+| 14 | clkgen with 28 transistors instead of 66 and adc_load with 22 instead of 36 (doc/notes/lean-clkgen.md, doc/notes/lean-adc-load.md) | the gain deck at tt (nominal) 23.3 s to 20.2 s for clkgen and 20.3 s to 19.0 s for adc_load; with every change above, 12.3 s against 25.7 s |
 
 The ota's input pair now keeps its 32 fingers apart in the merged netlist (doc/notes/merged-fingers.md),
 which costs about 12 % on every bench that simulates the extracted core.
 
 Device evaluation takes 91 % of a transient's time (`rusage` of the gain deck: 14.4 s of matrix
 load in 15.9 s), at about 3.6 Newton iterations per time point and 20 % of the time points
-rejected. Of the 235 transistors of a bench on the extracted core, clkgen holds 66 and adc_load
-36, and ctrl's 60 routed standard cells come on top in the startup bench.
+rejected. Of the 239 transistors of a bench on the extracted core, clkgen held 66 and adc_load
+36, and ctrl's 60 routed standard cells (about 590 transistors) come on top in the startup bench.
+The cost is close to linear in the transistor count: a copy of the gain deck at tt with a second
+clkgen and a second adc_load on spare nodes (102 transistors more) took 30.4 s against 21.1 s.
 
 ## Status
 

@@ -217,3 +217,44 @@ in phi1 the clamps hold them at vcm and the common-mode error shows only as a fe
 reset gates. Its own offset would then set the first sample, which needs its input pair at
 about the area of the ota's, and it changes the cmfb's block and its stability row. It was not
 built.
+
+## Settled output common mode under mismatch
+
+The switched-capacitor loop refreshes its sense capacitors to vcm - vbn, so it settles with the
+output common mode at vcm + d, the common-mode balance of the branches referred to ctl. Under
+mismatch the wake-up bench's criterion, which asks the output common mode to stay within 20 mV
+of vcm, therefore reads d itself once the loop has settled.
+
+With clkgen and adc_load at 28 and 22 transistors (doc/notes/lean-clkgen.md,
+doc/notes/lean-adc-load.md), every device after them in the netlist takes another draw under
+the same seed. `signoff sim signoff/wattsense.toml startup_mismatch --corner
+tt,ss_hot,ff_cold,ss_cold --samples 3 -j 7` (extracted core) then gave, as the output common
+mode of the last of 27 cycles after the release and the wake-up count:
+
+| Seed | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| 1 | -19.10 mV, 17 cycles | -20.73 mV, no wake-up | -15.86 mV, 14 cycles | -18.47 mV, 17 cycles |
+| 2 | -2.16 mV, 10 cycles | -1.18 mV, 10 cycles | -0.12 mV, 9 cycles | -1.44 mV, 12 cycles |
+| 3 | -4.07 mV, 10 cycles | -4.39 mV, 9 cycles | -1.15 mV, 8 cycles | -4.13 mV, 11 cycles |
+
+The nominal circuit settles at +2.57 mV at tt, as the circuit before the change did (+2.55 mV
+in the clean-clone CI run on commit e617e21), so the clock and ADC changes leave the loop's own
+level where it was. Seed 1 is a draw with d near -20 mV, about 2.5 times the 8 mV sigma
+estimated above, and at ss_hot it settles outside the criterion. The row startup_mismatch is
+therefore missed at ss_hot with this draw, and stays on the pending list.
+
+Two more attempts with the vbp replica branch at 40 uA (xmn6, xmn5, xmp1 and xmp2 four times
+wider at the same lengths) were made on this circuit:
+
+| Attempt | Start-up pull-down xsu3 | startup_mismatch, 12 runs | Operating point |
+|---|---|---|---|
+| 2 | 2 um (four times) | 7 to 10 cycles, settled -10.5 to -14.3 mV at every seed | ota_ac and pm_diff fail at ss_cold, the headroom bench at tt, sf and ss_cold |
+| 3 | 8 um (sixteen times) | not rerun | at ss_cold the clocked run's operating point converges, but the held one of pm_diff lands 476 mV from the clocked run and ota_ac's at both swing ends (vdm of +/-0.3 V) fails; the headroom bench was not rerun |
+
+The wide branch narrows the spread (every seed within 4 mV of the others) but shifts the
+settled level by about -10 mV, and its operating point fails where the circuit's does not, so it
+was taken back a second time. The runs were `signoff sim signoff/wattsense.toml ota_ac pm_diff
+--corner ss_hot,ss_cold`, `signoff sim signoff/operating.toml headroom --corner tt,sf,ss_cold`
+and the startup_mismatch run above, each on the netlist of its attempt. A settled output common
+mode within 20 mV at every draw needs d narrowed without moving its mean, or a loop whose
+refresh level follows the ctl that the branches need.

@@ -24,16 +24,19 @@ releases pd on the phi1 rise at 100 ns. One clock cycle therefore runs powered d
 switch has been through both phases before the release. The mismatch bench drops pd from its
 source at 100 ns and preset at 700 ns.
 
-Every cycle after the release is kept (35 in the startup bench, 30 under mismatch), so the runs
-end at 3602 and 3102 ns. The post lines of both benches take the release at 100 ns
-(`--release-ns 100`). The 0.5 ns step limit and the simulator options are unchanged.
+Both runs end at 2802 ns, 27 cycles after the release. That takes in ctrl's valid flag, which
+rises at cycle 18 at every corner, and 7 cycles beyond the limit of 20. In the clean-clone CI run
+on commit e617e21, which ran 35 cycles after the release, every sample from cycle 16 on lay within
+3 uV of the last one at every corner. The post lines of both benches take the release at 100 ns
+(`--release-ns 100`). The runs first ended at 3602 and 3102 ns with a 0.5 ns step limit, and
+doc/notes/ci-time.md gives the change to the present length and a 1 ns limit.
 
 ## Operating point check
 
 When Newton iteration, gmin stepping and source stepping all fail, ngspice 45 runs a transient
 from zero (its optran, 10 us at 100 ns steps by default) and starts the analysis from the end of
-it. It reports this only in two notes, so a run could start with ctrl's flip-flops and clkgen's
-keepers in no defined state. Both decks give `optran 1 1 1 0 10u 0` before `run`. The zero step
+it. It reports this only in two notes, so a run could start with ctrl's flip-flops in no
+defined state (and clkgen's keepers, in the clkgen of that time). Both decks give `optran 1 1 1 0 10u 0` before `run`. The zero step
 deselects the fallback, and the first three arguments keep Newton iteration, dynamic gmin
 stepping and source stepping as they are by default. A failed operating point then stops the run
 with `Error: The operating point could not be simulated successfully.` and `run simulation(s)
