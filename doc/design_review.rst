@@ -114,7 +114,8 @@ the changed plan.
      - CI time
      - The gain bench is short (four cycles).
      - The CI time is recorded in the README: 2751 s on a clean clone on 8 cores in the run
-       on dc02266, over the aim and open on the pending list (ci_time).
+       on dc02266, and 1516 s in the run on b5c5115, under the aim, after the changes of
+       doc/notes/ci-time.md.
    * - S1
      - If the bias or the OTA never wakes, every sample is the same wrong value, so a wake-up
        judged against the run's final value reads 0 cycles.
@@ -510,9 +511,12 @@ schematic; ``signoff/operating.toml`` on the schematic).
      - With every configuration side by side the CI run is bound by its total CPU time, about
        40 minutes on this machine.
      - CI time
-     - The wake-up benches and the side-by-side configurations are recorded attempts; the
-       row stays on the pending list (ci_time).
+     - The wake-up benches and the side-by-side configurations did not bring it under 30
+       minutes. A clkgen and an adc_load with fewer transistors, one clocked-then-held circuit
+       in the amplify-phase benches, coarser step limits where the figures allow and shorter
+       wake-up runs cut the CPU time by about half (doc/notes/ci-time.md).
      - CI on e617e21: 2591 s, with operating 805 s and the wattsense rows 2253 s side by side.
+       CI on b5c5115: 1516 s, with operating 426 s and the wattsense rows 1374 s.
    * - F7
      - The resizing alone does not bring the worst clamp seed to 0.3 by a hand estimate.
      - reset_gm_ron

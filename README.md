@@ -36,7 +36,7 @@ start of phi1, and both plates are then reset to vcm.
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-26 (`make test` on commit e617e21). The
+Figures from the clean-clone CI run of 2026-12-26 (`make test` on commit b5c5115). The
 rows of `signoff/wattsense.toml` ran on the extracted OTA core, its fingers merged by
 `layout/merge_fingers.py` except the input pair's, with ctrl as its routed gates and every
 other block as its
@@ -50,21 +50,21 @@ Mismatch rows use the kit's fixed seeds. A row that is not met, or not built, st
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
 |---|---|---|---|---|---|
-| main_tt, staircase worst cycle error | at most 0.6 % FS | 0.115 % FS | (tt only) | met | extracted |
-| main_corners, staircase worst cycle error | at most 0.6 % FS | 0.115 % FS | 0.135 % FS (ff_cold) | met | extracted |
-| settling to 0.1 % | at most 40 ns | 30.4 ns | 38.1 ns (ss_hot) | met | extracted |
-| settling_stretch (gates nothing) | at most 20 ns | 30.4 ns | 38.1 ns (ss_hot) | missed, stretch | extracted |
-| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.244 to +0.141 % | -0.283 % (ff_cold) | met | extracted |
+| main_tt, staircase worst cycle error | at most 0.6 % FS | 0.098 % FS | (tt only) | met | extracted |
+| main_corners, staircase worst cycle error | at most 0.6 % FS | 0.098 % FS | 0.116 % FS (ff_cold) | met | extracted |
+| settling to 0.1 % | at most 40 ns | 30.2 ns | 37.9 ns (ss_hot) | met | extracted |
+| settling_stretch (gates nothing) | at most 20 ns | 30.2 ns | 37.9 ns (ss_hot) | missed, stretch | extracted |
+| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.301 to +0.165 % | -0.344 % (ff_cold) | met | extracted |
 | dc_gain | at least 75 dB | 93.7 dB | 86.6 dB (ss_hot) | met | extracted |
 | pm_diff | at least 55 deg | 88.5 deg | 87.9 deg (ff_cold) | met | extracted |
 | pm_cm | at least 55 deg | 101.3 deg | 98.4 deg (ss_cold) | met | extracted |
 | pm_boost_n | at least 55 deg | 74.4 deg | 72.6 deg (ff_cold) | met | extracted |
 | pm_boost_p | at least 55 deg | 64.6 deg | 64.2 deg (ss_cold) | met | extracted |
 | noise, input-referred, estimated from kT/C and .noise | at most 170 uV | 138.1 uV | 154.1 uV (ss_hot) | met | extracted |
-| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -3.30 to +3.15 mV | (tt only) | met | extracted |
-| power | at most 1.5 mW | 1.213 mW | (tt only) | met | extracted |
+| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -3.38 to +3.67 mV | (tt only) | met | extracted |
+| power | at most 1.5 mW | 1.210 mW | (tt only) | met | extracted |
 | startup from the powered-down operating point, pd and preset from ctrl's gates | at most 20 cycles | 9 | 11 (ss_cold) | met | extracted |
-| model_agreement, model gain error less the transistors' | -0.1 to 0.1 pp | +0.029 pp | +0.064 pp (ss_cold) | met | model and extracted |
+| model_agreement, model gain error less the transistors' | -0.1 to 0.1 pp | +0.026 pp | +0.063 pp (ss_cold) | met | model and extracted |
 | logic_errors, logic_checks, logic_reset | 0 errors, at least 100 checks, 0 unknowns | 0 errors, 1520 checks, 0 unknowns | (no corner) | met | testbench on RTL and model, reset test on RTL and gates |
 | flow_setup, flow_hold, flow_violations | slack at least 0 ns, 0 violations | | 29.25 ns setup, 0.111 ns hold, 0 violations (slow and fast) | met | routed ctrl |
 | rule_lu_b, rule_wide_space, rule_wide_checked | at most 20 um, 0 pairs, at least 1 pair | 11.54 um, 0 pairs, 3 pairs | (no corner) | met | layout |
@@ -73,19 +73,19 @@ The project's own rows, from the same run:
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
 |---|---|---|---|---|---|
-| model_settling, model against transistors 10 ns into phi2 | -2 to 2 ns | +0.30 ns | +1.51 ns (ss_cold) | met | model and extracted |
+| model_settling, model against transistors 10 ns into phi2 | -2 to 2 ns | +0.25 ns | +1.44 ns (ss_cold) | met | model and extracted |
 | startup_valid, first cycle flagged valid by ctrl less the wake-up cycles | at least 0 cycles | 9 | 7 (ss_cold) | met | extracted |
-| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.157 % FS | 0.177 % FS (ff_cold) | met | extracted |
+| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.297 % FS | 0.297 % FS (tt) | met | extracted |
 | boost_window_low, slower boost loop over the closed loop | at least 1 | 2.55 | 2.48 (ff_cold) | met | extracted |
 | boost_window_high, non-dominant pole over the faster boost loop | at least 1 | 24.0 | 18.9 (ss_cold) | met | extracted |
-| startup_mismatch, wake-up from the powered-down operating point, 3 seeds | at most 20 cycles | 10 | 12 (ss_cold) | met | extracted |
+| startup_mismatch, wake-up from the powered-down operating point, 3 seeds | at most 20 cycles | 10 to 17 | no wake-up (ss_hot, seed 1) | missed, pending | extracted |
 | noise_fast_hot, noise at ff, bcs, 1.08 V, 105 C | at most 170 uV | (one case) | 167.0 uV | met | extracted |
-| vcm_kick, vcm pin against its mean over a late cycle at zero input | at most 20 mV | 13.4 mV | 14.8 mV (ff_cold) | met | extracted |
+| vcm_kick, vcm pin against its mean over a late cycle at zero input | at most 20 mV | 12.1 mV | 13.6 mV (ff_cold) | met | extracted |
 | headroom, least Vds - Vdsat of the output branches and boosters | at least 30 mV | 37.4 mV | 19.2 mV (ff_hot) | missed, pending | schematic |
-| cascode_current, least rising cascode current in a 75 mV step | at least 30 uA | 50.1 uA | 44.9 uA (ff_cold) | met | schematic |
-| cascode_current_82, the same in an 82 mV step | at least 30 uA | 43.3 uA | 37.9 uA (ff_cold) | met | schematic |
+| cascode_current, least rising cascode current in a 75 mV step | at least 30 uA | 50.6 uA | 45.1 uA (ff_cold) | met | schematic |
+| cascode_current_82, the same in an 82 mV step | at least 30 uA | 43.6 uA | 38.3 uA (ff_cold) | met | schematic |
 | step_error, each settled 300 mV step against 4 x 75 mV | -0.5 to 0.5 % | -0.020 % | -0.079 % (ff_hot) | met | schematic |
-| reset_gm_ron, output clamp in phi1, every seed of 30 | at most 0.3 | 0.017 to 0.027 | 0.221 (ss_cold) | met | schematic |
+| reset_gm_ron, output clamp in phi1, every seed of 30 | at most 0.3 | 0.018 to 0.025 | 0.186 (ss_cold) | met | schematic |
 
 ![The staircase at tt: the ADC sample against four times the input, and each cycle's error](doc/staircase_tt.png)
 
@@ -95,12 +95,16 @@ above (extracted core).
 
 Open, and on `signoff/pending` with their figures: the 30 mV saturation margin of the output
 branches, 19.3 mV at ss_hot and 19.2 mV at ff_hot with the tracking bias, which is within 0.3 mV
-of what the drawn core leaves any bias at 1.08 V (six recorded attempts); the output common
-mode of the first samples after a preset start under mismatch, -100.8 to +55.7 mV from vcm over
-the gain bench's 120 runs; the planted booster fault, which no row catches since boost_n's pair
-was enlarged (a listed miss); the CI time of 43 to 47 minutes against its 30 minute aim; and the
-parts not built yet (the drawn sampler, cmfb, bias and clkgen, the zero-input mode, the second
-channel).
+of what the drawn core leaves any bias at 1.08 V (six recorded attempts); the wake-up under
+mismatch at ss_hot on seed 1, whose output common mode settles 20.7 mV below vcm, just outside
+the wake criterion's 20 mV (three recorded attempts); the output common mode of the first
+samples after a preset start under mismatch, -105.5 to +53.3 mV from vcm over the gain bench's
+120 runs; the planted booster fault, which no row catches since boost_n's pair was enlarged (a
+listed miss); and the parts not built yet (the drawn sampler, cmfb, bias and clkgen, the
+zero-input mode, the second channel). The settled output common mode under mismatch is the
+branches' common-mode balance d, which the bias replicas set (doc/notes/output-cm-under-mismatch.md).
+The smaller clkgen and adc_load of this run renumber the mismatch draws of every later device,
+so the seeded rows read other draws than in the run on e617e21, and seed 1 is the draw near the edge.
 
 ## Budget
 
@@ -207,8 +211,9 @@ gate-level netlist drives pd and preset of the transistor circuit in the startup
 
 With en high, pd is released on the next rise of phi1, which starts cycle 0. preset stays high
 through cycle 5 and falls on the rise of phi1 that starts cycle 6. valid is first set for the
-sample of cycle 18. The worst wake-up under mismatch was 14 cycles when the count was set, and
-12 in the CI run on e617e21 (startup_mismatch), so the count leaves 4 to 6 cycles of margin.
+sample of cycle 18. The worst wake-up under mismatch was 14 cycles when the count was set, 12 in
+the CI run on e617e21 and 17 in the run on b5c5115 (startup_mismatch), so the count leaves 1 to 6
+cycles of margin, except on the draw of that run that does not wake at ss_hot.
 With en low, pd and preset are asserted on the next rise of
 phi1, so the front end powers down within a cycle, and valid falls on the next fall of phi1.
 
@@ -376,12 +381,15 @@ without a tie in its top cell, or a run with no N+ area outside NWell.
 
 Five planted faults run in CI as `[[fault]]` entries of `signoff/wattsense.toml`. Each is a patch
 in `tests/faults/` that signoff applies to a copy of the project before its build (`make
-extracted` for the circuit and layout faults). The figures are from the CI run on e617e21,
-except the model bench's, which comes from the run on dc02266.
+extracted` for the circuit and layout faults). The figures are from the CI run on b5c5115,
+except the model bench's, which comes from the run on dc02266. Each fault copy runs only the
+row that its fault must fail, so signoff also reports the pending row of startup_mismatch in
+every copy as having nothing failing under it. The faults' verdicts are taken from their own
+rows, so this does not change them.
 
 | Patch | What it plants | Must fail |
 |---|---|---|
-| boost_n_load_cap.patch | boost_n drawn and netlisted without its two 140 fF output loads | pm_boost_n; a listed miss since the larger booster (59.1 to 63.3 deg without the loads) |
+| boost_n_load_cap.patch | boost_n drawn and netlisted without its two 140 fF output loads | pm_boost_n; a listed miss since the larger booster (59.06 to 63.26 deg without the loads) |
 | ota_diff_cap_dropped.patch | the ota's 0.47 pF capacitor between its outputs left out of its netlist and layout | noise_fast_hot (caught: 173.3 uV) |
 | ota_tie_row_dropped.patch | the substrate tie row between the folding sinks and the NMOS cascodes left out of the ota | rule_lu_b (caught: 29.6 um) |
 | pmos_cascodes_unboosted.patch | the ota's PMOS cascode gates wired to vbpc, boost_p's common-mode reference, instead of to boost_p's outputs; the operating point stays, the boost is lost | dc_gain (caught: 66.2 to 70.5 dB over the corners). The model bench on a patched copy at tt (`signoff sim`) read A0 70.9 dB instead of 94.2 dB and a gain error of -0.179 % against the transistors' -0.212 %, so the model follows the slip |
@@ -421,21 +429,18 @@ installs them with apt-get before it calls `make test`.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone on this
 8-core machine with an empty HOME and nothing else running (`env -i PATH="$PATH"
-PDK_ROOT="$PDK_ROOT" HOME= bash .ci/run`), the CI run of 2026-12-26 on commit e617e21 took
-2591 s (43 minutes) and ended with exit 0: `signoff/core.toml` SIGNOFF PASS,
+PDK_ROOT="$PDK_ROOT" HOME= bash .ci/run`), the CI run of 2026-12-26 on commit b5c5115 took
+1516 s (25 minutes) and ended with exit 0: `signoff/core.toml` SIGNOFF PASS,
 `signoff/operating.toml` and `signoff/wattsense.toml` SIGNOFF OPEN with everything that failed on
-the pending list. The three configurations ran side by side: `signoff/operating.toml` took 805 s
-for its rows, and `signoff/wattsense.toml` 2253 s for its rows and 279 s for its five faults.
-That is 13 minutes over the 30 minute aim, and it stands on the pending list (ci_time). The
-rows of `signoff/wattsense.toml` alone take about 15,000 s of CPU, so they cannot end in under
-31 minutes on 8 cores. The largest parts are the 120 gain runs (about 3,500 s), the four
-wake-up runs with ctrl's routed gates (about 10 minutes each now that they start from the
-powered-down operating point, 15 minutes before) and the four 100-cycle staircases (about 8
-minutes each). doc/notes/ci-time.md holds the ledger and the attempts. Earlier runs took 2588
-to 2751 s with the configurations one after another. A last run on a fresh clone of commit
-b05b463, after only documents changed, took 2812 s (47 minutes) with exit 0 (the rows of
-`signoff/wattsense.toml` 2462 s, `signoff/operating.toml` 825 s, the faults 293 s), and its tables
-equal those of the run on e617e21 in every value.
+the pending list. The three configurations ran side by side: `signoff/operating.toml` took 426 s
+for its rows, and `signoff/wattsense.toml` 1374 s for its rows and 82 s for its five faults.
+The runs before took 2591 to 2812 s on this machine (and 3207 s on the machine that runs CI).
+The time came down with a clkgen of 28 transistors and an adc_load of 22 in place of 66 and 36,
+the amplify-phase benches running one circuit clocked and then held instead of a clocked copy
+beside the static one, step limits of 1 ns in the clocked benches that read held samples (0.2
+ns for settling and vcm), and wake-up runs of 27 cycles after the release. Each change was
+measured against the figures it could move (doc/notes/ci-time.md, which holds the ledger and
+the attempts).
 
 ## Documents
 

@@ -10,7 +10,7 @@ differential folded-cascode OTA with gain-boosted cascodes amplifies the charge 
 sequencer ctrl wakes the circuit from power-down and flags each valid and each calibration
 sample.
 
-Figures are from the clean-clone CI run of 2026-12-26 on commit e617e21 (make test, 2591 s, exit 0).
+Figures are from the clean-clone CI run of 2026-12-26 on commit b5c5115 (make test, 1516 s, exit 0).
 
 ## Pins
 
@@ -64,21 +64,21 @@ estimated wire loads.
 
 | Row | Limit | Typical | Worst | Status | Source |
 |---|---|---|---|---|---|
-| main_tt: Staircase, 100 cycles, worst cycle error (typical) | at most 0.6 % FS | 0.1154 % FS | 0.11539 % FS (tt) | met | extracted core |
-| main_corners: Staircase, 100 cycles, worst cycle error (every corner) | at most 0.6 % FS | 0.1154 % FS | 0.13498 % FS (ff_cold) | met | extracted core |
-| settling: Settling of a 300 mV differential output step to 0.1 % from the amplify phase | at most 40 ns | 30.39 ns | 38.132 ns (ss_hot) | met | extracted core |
-| settling_stretch: Stretch: 0.1 % settling within 20 ns | at most 20 ns | 30.39 ns | 38.132 ns (ss_hot) | missed (stretch, gates nothing) | extracted core |
-| gain_error: Closed-loop gain error against 4 before trim, mean +/- 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.2442 to 0.1411 % | -0.28302 % (ff_cold, 3sigma of 30 samples) | met | extracted core |
+| main_tt: Staircase, 100 cycles, worst cycle error (typical) | at most 0.6 % FS | 0.09844 % FS | 0.098436 % FS (tt) | met | extracted core |
+| main_corners: Staircase, 100 cycles, worst cycle error (every corner) | at most 0.6 % FS | 0.09844 % FS | 0.11615 % FS (ff_cold) | met | extracted core |
+| settling: Settling of a 300 mV differential output step to 0.1 % from the amplify phase | at most 40 ns | 30.18 ns | 37.923 ns (ss_hot) | met | extracted core |
+| settling_stretch: Stretch: 0.1 % settling within 20 ns | at most 20 ns | 30.18 ns | 37.923 ns (ss_hot) | missed (stretch, gates nothing) | extracted core |
+| gain_error: Closed-loop gain error against 4 before trim, mean +/- 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.3008 to 0.1649 % | -0.34441 % (ff_cold, 3sigma of 30 samples) | met | extracted core |
 | dc_gain: OTA open-loop DC gain | at least 75 dB | 93.7 dB | 86.608 dB (ss_hot) | met | extracted core |
-| pm_diff: Phase margin, differential loop in the amplify phase | at least 55 deg | 88.51 deg | 87.905 deg (ff_cold) | met | extracted core |
-| pm_cm: Phase margin, common-mode loop | at least 55 deg | 101.3 deg | 98.4 deg (ss_cold) | met | extracted core |
+| pm_diff: Phase margin, differential loop in the amplify phase | at least 55 deg | 88.51 deg | 87.901 deg (ff_cold) | met | extracted core |
+| pm_cm: Phase margin, common-mode loop | at least 55 deg | 101.3 deg | 98.418 deg (ss_cold) | met | extracted core |
 | pm_boost_n: Phase margin, NMOS-cascode boost loop | at least 55 deg | 74.36 deg | 72.627 deg (ff_cold) | met | extracted core |
-| pm_boost_p: Phase margin, PMOS-cascode boost loop | at least 55 deg | 64.57 deg | 64.221 deg (ss_cold) | met | extracted core |
-| noise: Input-referred noise, differential rms, estimated from kT/C and .noise | at most 170 uV | 138.1 uV | 154.1 uV (ss_hot) | met | extracted core |
-| offset: Input-referred offset before trim, mean +/- 3 sigma of 30 seeds (typical) | -6 to 6 mV | -3.301 to 3.155 mV | -3.3007 mV (tt, 3sigma of 30 samples) | met | extracted core |
-| power: Supply power at 10 MS/s | at most 1.5 mW | 1.213 mW | 1.2129 mW (tt) | met | extracted core |
+| pm_boost_p: Phase margin, PMOS-cascode boost loop | at least 55 deg | 64.59 deg | 64.224 deg (ss_cold) | met | extracted core |
+| noise: Input-referred noise, differential rms, estimated from kT/C and .noise | at most 170 uV | 138.1 uV | 154.12 uV (ss_hot) | met | extracted core |
+| offset: Input-referred offset before trim, mean +/- 3 sigma of 30 seeds (typical) | -6 to 6 mV | -3.381 to 3.668 mV | 3.6681 mV (tt, 3sigma of 30 samples) | met | extracted core |
+| power: Supply power at 10 MS/s | at most 1.5 mW | 1.21 mW | 1.2101 mW (tt) | met | extracted core |
 | startup: Wake-up from power-down to valid conversions | at most 20 cycles | 9 cycles | 11 cycles (ss_cold) | met | extracted core, with ctrl as its routed gates |
-| model_agreement: Model gain error minus transistor gain error | -0.1 to 0.1 pp | 0.02902 pp | 0.064229 pp (ss_cold) | met | model and extracted core |
+| model_agreement: Model gain error minus transistor gain error | -0.1 to 0.1 pp | 0.02624 pp | 0.063206 pp (ss_cold) | met | model and extracted core |
 | logic_errors: Logic bench around the model: failed checks | at most 0 errors | 0 errors | 0 errors (no corner) | met | testbench on the RTL and model, reset test on the RTL and gates |
 | logic_checks: Logic bench around the model: checks made | at least 100 checks | 1520 checks | 1520 checks (no corner) | met | testbench on the RTL and model, reset test on the RTL and gates |
 | logic_reset: Outputs unknown after reset | at most 0 outputs | 0 outputs | 0 outputs (no corner) | met | testbench on the RTL and model, reset test on the RTL and gates |
@@ -89,18 +89,18 @@ estimated wire loads.
 | rule_wide_space: Space beside wide metal (Metal1 to TopMetal2): pairs too close | at most 0 pairs | 0 pairs | 0 pairs (no corner) | met | drawn core |
 | rule_wide_checked: Space beside wide metal: pairs of wide metal measured | at least 1 pairs | 3 pairs | 3 pairs (no corner) | met | drawn core |
 | startup_valid: First cycle flagged valid by ctrl, less the wake-up cycles (every corner) | at least 0 cycles | 9 cycles | 7 cycles (ss_cold) | met | extracted core, with ctrl as its routed gates |
-| main_mismatch: Staircase under mismatch, zero at one end of vcore, ramp to the other (every corner) | at most 0.6 % FS | 0.1405 to 0.157 % FS | 0.17731 % FS (ff_cold sample 1) | met | extracted core |
-| boost_window_low: Slower boost loop's unity-gain frequency over the closed loop's (every corner) | at least 1 ratio | 2.548 ratio | 2.479 ratio (ff_cold) | met | extracted core |
-| boost_window_high: Main non-dominant pole (phase 135 deg down) over the faster boost loop's unity-gain frequency (every corner) | at least 1 ratio | 24.01 ratio | 18.86 ratio (ss_cold) | met | extracted core |
-| startup_mismatch: Wake-up under mismatch from the powered-down operating point, every sample (every corner) | at most 20 cycles | 9 to 10 cycles | 12 cycles (ss_cold sample 2) | met | extracted core |
+| main_mismatch: Staircase under mismatch, zero at one end of vcore, ramp to the other (every corner) | at most 0.6 % FS | 0.08635 to 0.2973 % FS | 0.2973 % FS (tt sample 2) | met | extracted core |
+| boost_window_low: Slower boost loop's unity-gain frequency over the closed loop's (every corner) | at least 1 ratio | 2.546 ratio | 2.4761 ratio (ff_cold) | met | extracted core |
+| boost_window_high: Main non-dominant pole (phase 135 deg down) over the faster boost loop's unity-gain frequency (every corner) | at least 1 ratio | 24.02 ratio | 18.862 ratio (ss_cold) | met | extracted core |
+| startup_mismatch: Wake-up under mismatch from the powered-down operating point, every sample (every corner) | at most 20 cycles |  |  | open | extracted core |
 | noise_fast_hot: Input-referred noise at ff, bcs, 1.08 V, 105 C | at most 170 uV |  | 167.03 uV (ff_cold temp=105 vdd=1.08) | met | extracted core |
-| model_settling: Model against transistors: time shift of a full-scale step 10 ns into phi2 (every corner) | -2 to 2 ns | 0.3038 ns | 1.5077 ns (ss_cold) | met | model and extracted core |
-| vcm_kick: Largest deviation of the vcm pin from its mean over a late cycle at zero input (every corner) | at most 20 mV | 13.38 mV | 14.8 mV (ff_cold) | met | extracted core |
+| model_settling: Model against transistors: time shift of a full-scale step 10 ns into phi2 (every corner) | -2 to 2 ns | 0.245 ns | 1.4354 ns (ss_cold) | met | model and extracted core |
+| vcm_kick: Largest deviation of the vcm pin from its mean over a late cycle at zero input (every corner) | at most 20 mV | 12.1 mV | 13.576 mV (ff_cold) | met | extracted core |
 | headroom: Least Vds - Vdsat of the output branches and both boosters (every corner and the fast-hot crossing) | at least 30 mV | 37.41 mV | 19.235 mV (ff_hot) | missed, open | schematic |
-| cascode_current: Least rising-side cascode current in a 75 mV step | at least 30 uA | 50.08 uA | 44.859 uA (ff_cold) | met | schematic |
-| cascode_current_82: Least rising-side cascode current in an 82 mV step | at least 30 uA | 43.3 uA | 37.919 uA (ff_cold) | met | schematic |
-| step_error: Settled 300 mV step against 4 x 75 mV, the worse of a rising and a falling step (every corner) | -0.5 to 0.5 % | -0.01967 % | -0.079072 % (ff_hot) | met | schematic |
-| reset_gm_ron: Output clamp in phi1: one side's input-pair gm times the reset gates' differential resistance, every seed (every corner) | at most 0.3 gm Ron | 0.017 to 0.02704 gm Ron | 0.22114 gm Ron (ss_cold sample 19) | met | schematic |
+| cascode_current: Least rising-side cascode current in a 75 mV step | at least 30 uA | 50.61 uA | 45.095 uA (ff_cold) | met | schematic |
+| cascode_current_82: Least rising-side cascode current in an 82 mV step | at least 30 uA | 43.65 uA | 38.302 uA (ff_cold) | met | schematic |
+| step_error: Settled 300 mV step against 4 x 75 mV, the worse of a rising and a falling step (every corner) | -0.5 to 0.5 % | -0.01998 % | -0.079472 % (ff_hot) | met | schematic |
+| reset_gm_ron: Output clamp in phi1: one side's input-pair gm times the reset gates' differential resistance, every seed (every corner) | at most 0.3 gm Ron | 0.01758 to 0.02485 gm Ron | 0.18568 gm Ron (ss_cold sample 15) | met | schematic |
 
 ## Long records of the model
 

@@ -66,18 +66,35 @@ rejected. Of the 239 transistors of a bench on the extracted core, clkgen held 6
 The cost is close to linear in the transistor count: a copy of the gain deck at tt with a second
 clkgen and a second adc_load on spare nodes (102 transistors more) took 30.4 s against 21.1 s.
 
+## Ledger after the changes
+
+Run time of each bench's runs in the clean-clone CI run on commit b5c5115, summed from each run
+folder's deck and log times, so with the machine loaded as CI loads it (up to 16 processes on
+8 cores while both configurations ran, 8 after). The model bench gives its own ngspice CPU time.
+
+| Bench | Runs | Before (run on b05b463, s) | After (s) |
+|---|---|---|---|
+| gain | 120 | 4383 | 3042 |
+| staircase | 4 | 3376 | 2074 |
+| startup | 4 | 2945 | 1778 |
+| staircase_mismatch | 12 | 1636 | 973 |
+| startup_mismatch | 12 | 1679 | 972 |
+| offset | 30 | 474 | 386 |
+| settling | 4 | 748 | 227 |
+| noise, ota_ac, pm_diff, pm_cm, pm_boost_n, pm_boost_p, boost_window | 29 | 2293 | 716 |
+| vcm, power | 5 | 264 | 128 |
+| model (ngspice CPU) | 4 | about 1000 | 419 |
+| reset_clamp (operating) | 120 | 3700 | 2667 |
+| headroom, cascode, cascode_82 (operating) | 18 | 2802 | 655 |
+
 ## Status
 
-Open. The clean-clone CI run of 2026-12-26 on commit e617e21 took 2591 s with exit 0: the rows
-of `signoff/wattsense.toml` 2253 s, `signoff/operating.toml` 805 s beside them, and the five
-faults 279 s after them. The earlier runs took 2588 to 2751 s with the configurations one after
-another. The wake-up and side-by-side changes came out about even against the pair kept apart,
-the vcm bench and the circuit changes of the same run. Since the rows of one configuration take
-about 31 minutes of the 8 cores at best, 30 minutes needs less CPU per row, such as fewer
-devices in clkgen and adc_load, which every transient simulates, or a shorter reference
-transient in the AC benches once the output common mode settles in fewer cycles (the note on
-the output common mode under mismatch). A first start of the same CI run on commit 2cb34dd was
-stopped after 27 minutes, because the operating point of the whole circuit failed in several
-runs with the vbp replica branch at 40 uA. A last run on a fresh clone of commit b05b463, after
-only documents changed, took 2812 s with the same figures, so the time moves by about 8 %
-between runs of the same tree on this machine.
+Met. The clean-clone CI run of 2026-12-26 on commit b5c5115 took 1516 s (25 minutes) with
+exit 0: `signoff/operating.toml` 426 s for its rows, `signoff/wattsense.toml` 1374 s for its
+rows and 82 s for its five faults, side by side. ci_time is off the pending list. The runs
+before took 2591 to 2812 s on this machine, and 3207 s on the machine that runs CI, which is
+about 14 % slower, so by that ratio the same tree would take about 1730 s there. The largest parts now are the
+120 gain runs and the 120 output-clamp runs. The smaller clkgen and adc_load changed the
+mismatch draws of every later device, and seed 1 of startup_mismatch at ss_hot now settles
+outside the wake criterion (doc/notes/output-cm-under-mismatch.md), which stands on the pending
+list.

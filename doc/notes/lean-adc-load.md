@@ -165,3 +165,9 @@ main_tt hold or improve at the corners run. The nominal gain at tt and ff_cold m
 to 0.003 % toward zero. The 30-sample gain at ff_cold reads -0.2831 % against -0.2830 % at its low
 end, because the switches of adc_load take other mismatch draws. The 20-transistor circuit of
 attempt 1 raised vcm_kick at tt by 0.4 mV, and no order of its three rst inverters avoids that.
+
+The clean-clone CI run on commit b5c5115, with this adc_load and the clkgen of
+doc/notes/lean-clkgen.md, met every row of the two configurations except startup_mismatch at
+ss_hot on seed 1 (doc/notes/output-cm-under-mismatch.md) and the open headroom row. The plan's
+block description gives adc_load a local delay chain for the reset. The interlock above takes its
+place, with the same order of the gates.

@@ -172,8 +172,11 @@ The p2 stage was also tried with a 2/4 um p2b inverter. Its edges were 0.10 ns a
 at ss_hot, against 0.08 and 0.11 ns before, and the 3/6 um inverter of the previous circuit was
 restored.
 
-## Not run
+## In CI
 
 The rows not listed above (noise, the AC rows, power, startup and startup_mismatch,
 staircase_mismatch, the staircase at the other corners, the model rows and the operating rows)
-were not run on the new clkgen.
+were first run on this clkgen, together with the adc_load of doc/notes/lean-adc-load.md, in the
+clean-clone CI run on commit b5c5115. Every row kept its limit there except startup_mismatch at
+ss_hot on seed 1, a draw that the smaller device count brought (doc/notes/output-cm-under-mismatch.md), and the headroom row, which was open before.
+The nominal circuit's settled output common mode stayed at +2.57 mV at tt (+2.55 mV before).
