@@ -54,7 +54,7 @@ ota_ac deck at tt took 59 s for the reference alone and 100 s in all.
 | 11 | vcm at 0.2 ns instead of 0.05 ns, power at 1 ns instead of 0.1 ns, the model's clock-delay deck at 0.2 ns instead of 0.02 ns | vcm_kick at tt 13.3768 to 13.3791 mV in 23 s instead of 47; power 1.21286 mW both, 43 s instead of 89; clock delay 0.258 ns both, 14 s instead of 50. Taken |
 | 12 | reset_clamp as its own deck, read 30 ns into the first phi1 after the preset cycle (130 ns) | gm_ron at ss_cold seed 19 read 0.255 against 0.221 at 330 ns, because the output cm has not settled; the deck reads at 330 ns as before (0.2211) |
 | 13 | both wake-up benches end at 2802 ns, 27 cycles after the release, instead of 3602 and 3102 ns (doc/notes/startup-bench-time.md) | startup at tt: wake_cycles 9 and first_valid_cycle 18 as before |
-| 14 | clkgen with 28 transistors instead of 66 and adc_load with 22 instead of 36 (doc/notes/lean-clkgen.md, doc/notes/lean-adc-load.md) | the gain deck at tt (nominal) 23.3 s to 20.2 s for clkgen and 20.3 s to 19.0 s for adc_load; with every change above, 12.3 s against 25.7 s |
+| 14 | clkgen with 28 transistors instead of 66 and adc_load with 22 instead of 36 (doc/notes/lean-clkgen.md, doc/notes/lean-adc-load.md) | the gain deck at tt (nominal) 23.3 s to 20.2 s for clkgen and 20.3 s to 19.0 s for adc_load; with every change above, the nominal deck at tt took 12.3 s, where the deck of seed 1 took 25.7 s before the changes (ngspice alone, one thread) |
 
 The ota's input pair now keeps its 32 fingers apart in the merged netlist (doc/notes/merged-fingers.md),
 which costs about 12 % on every bench that simulates the extracted core.
