@@ -109,6 +109,7 @@ schematic, and ctrl its routed gates.
 | boost_window_low: Slower boost loop's unity-gain frequency over the closed loop's (every corner) | at least 1 ratio | 2.687 ratio | 2.6233 ratio (ff_cold) | met | extracted front end |
 | boost_window_high: Main non-dominant pole (phase 135 deg down) over the faster boost loop's unity-gain frequency (every corner) | at least 1 ratio | 21.75 ratio | 17.005 ratio (ss_cold) | met | extracted front end |
 | noise_fast_hot: Input-referred noise at ff, bcs, 1.08 V, 105 C | at most 170 uV |  | 167.05 uV (ff_cold temp=105 vdd=1.08) | met | extracted front end |
+| noise_fast_hot_high: Input-referred noise at ff, bcs, 1.32 V, 105 C | at most 170 uV |  |  | not in the recorded run | extracted front end |
 | model_settling: Model against transistors: time shift of a full-scale step 10 ns into phi2 (every corner) | -2 to 2 ns | 0.501 ns | 1.8542 ns (ss_cold) | met | model and extracted front end |
 | vcm_kick: Largest deviation of the vcm pin from its mean over a late cycle at zero input (every corner) | at most 20 mV | 11.75 mV | 13.656 mV (ff_cold) | met | extracted front end |
 | zero_residual: Zero-mode sample with full scale on the taps, less the sample with both taps on vinn's tap, at the output (every corner) | -60 to 60 uV | -27.95 uV | -27.952 uV (tt) | met | extracted front end |
