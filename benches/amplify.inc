@@ -32,7 +32,7 @@ rpre pres preset 50
 
 vzero zero 0 0
 xclk phi1 phi2 zero p1e p1eb p1d p1db p2 p2b zerob vdda vssa clkgen
-xsmp vinp vinn plp pln sump sumn voutp voutn vcm vcmip vcmin p1e p1eb p1d p1db p2 p2b zero zerob vdda vssa sampler
+xsmp vinp vinn plp pln sump sumn voutp voutn vcm vcmip vcmin p1e p1d p1db p2 p2b zero zerob vdda vssa sampler
 * the zero latch in normal mode, in the clocked run's operating point and, since it is closed
 * while phi1 is held, in the held one, as the clocked cycles leave it
 .ic v(xsmp.zl)=0 v(xsmp.zlb)={vdd}

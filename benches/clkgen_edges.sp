@@ -27,7 +27,7 @@ vsumn sumn vcmi 0
 vctl ctl vbn 0
 
 * loads, the outputs held at vcm by the bench
-xsmp vtap vtap plp pln sump sumn vcm vcm vcm vcmi vcmi p1e p1eb p1d p1db p2 p2b zero zerob vdda vssa sampler
+xsmp vtap vtap plp pln sump sumn vcm vcm vcm vcmi vcmi p1e p1d p1db p2 p2b zero zerob vdda vssa sampler
 .ic v(xsmp.zl)=0 v(xsmp.zlb)={vdd}
 xcm vcm vcm vcm vbn ctl preset p1d p1db p2 p2b vdda vssa cmfb
 

@@ -8,7 +8,6 @@ vin vcore 0 0.85
 
 * every switch held off, the zero latch at normal input
 vp1e p1e 0 0
-vp1eb p1eb 0 {vdd}
 vp1d p1d 0 0
 vp1db p1db 0 {vdd}
 vp2 p2 0 0
@@ -27,7 +26,7 @@ evn voutn vcm vcmi sumn 1e6
 rfp voutp sump 10g
 rfn voutn sumn 10g
 
-xdut vcore vcore plp pln sump sumn voutp voutn vcm vcmi vcmi p1e p1eb p1d p1db p2 p2b zero zerob vdda vssa sampler
+xdut vcore vcore plp pln sump sumn voutp voutn vcm vcmi vcmi p1e p1d p1db p2 p2b zero zerob vdda vssa sampler
 
 .control
 tran 10p 12n

@@ -65,16 +65,12 @@ BLOCKS = {
     ],
     # summing-node switches beside the array, each half on its own side of the middle
     "switch_low": [
-        ["xsnq"],
-        "ntap vdda",
         "ptap",
         ["xsn"],
     ],
     "switch_high": [
         "ptap",
         ["xsp"],
-        "ntap vdda",
-        ["xspq"],
     ],
 }
 
@@ -82,15 +78,15 @@ BLOCKS = {
 TRACK_ORDER = {
     "low": "pln voutn voutp plp vinn vcm vssa p1d p1db p2 p2b vdda",
     "high": "plp voutp vinp vinn vcm zero zerob gib gi gzb gz zl zlb gix gzx vssa p1d p1db vdda",
-    "switch_low": "sumn vcmin p1e p1eb vssa vdda",
-    "switch_high": "sump vcmip p1e p1eb vssa vdda",
+    "switch_low": "sumn vcmin p1e vssa",
+    "switch_high": "sump vcmip p1e vssa",
 }
 
 # trunk columns from the array outward. Nets whose spans never meet share a column. The
 # summing nodes have the column beside the array to themselves, with their switches beyond it.
 TRUNKS_LEFT = "voutp voutn plp pln vinn vcm vinp zero zerob p2 p2b"
 TRUNKS_INNER = "sump sumn"
-TRUNKS_RIGHT = "vcmip vcmin vssa p1e p1eb vdda p1d p1db"
+TRUNKS_RIGHT = "vcmip vcmin vssa p1e vdda p1d p1db"
 # a summing node's TopMetal1 landing keeps 1.64 um from the ring's (TM1.b)
 INNER_CLEARANCE = 2.7
 SPAN_GAP = 2.0

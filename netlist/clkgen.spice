@@ -1,7 +1,7 @@
 .subckt clkgen phi1 phi2 zero p1e p1eb p1d p1db p2 p2b zerob vdda vssa
 
 * p1e pair
-xebn p1eb phi1 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ first stage on the pin, so its edge follows phi1's, seen only by the 1 um pmos switches
+xebn p1eb phi1 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ first stage on the pin, so its edge follows phi1's
 xebp p1eb phi1 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1
 xen p1e p1eb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1
 xep p1e p1eb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1

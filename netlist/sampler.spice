@@ -1,4 +1,4 @@
-.subckt sampler vinp vinn plp pln sump sumn voutp voutn vcm vcmip vcmin p1e p1eb p1d p1db p2 p2b zero zerob vdda vssa
+.subckt sampler vinp vinn plp pln sump sumn voutp voutn vcm vcmip vcmin p1e p1d p1db p2 p2b zero zerob vdda vssa
 
 * input gates, the plp pair through its zero gating
 xinpp plp gib vinp vdda sg13_lv_pmos w=48u l=0.13u ng=6 $ pmos carries the 0.7 v common mode, ron 390 ohm at ss_cold, vin 0.66 v
@@ -55,10 +55,8 @@ xcfp sump voutp cap_cmim w=12.9u l=12.9u $ one unit sets the gain of 4
 xcfn sumn voutn cap_cmim w=12.9u l=12.9u $ one unit sets the gain of 4
 
 * summing node switches
-xsp sump p1e vcmip vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ ron 1 kohm at ss_cold, vgs 0.78 v, small for little charge
+xsp sump p1e vcmip vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ ron 3.4 kohm at sf, the weakest case, small for little charge
 xsn sumn p1e vcmin vssa sg13_lv_nmos w=2u l=0.13u ng=1 $ same as xsp
-xspq sump p1eb vcmip vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ pmos partner: at sf vcmi sits near 0.65 v and the slow nmos alone leaves the last step on the island
-xsnq sumn p1eb vcmin vdda sg13_lv_pmos w=1u l=0.13u ng=1 $ same as xspq
 
 * output plate reset
 xrpn voutp p1d vcm vssa sg13_lv_nmos w=200u l=0.13u ng=20 $ nmos, 194 ohm at ss_cold with vgs 0.54 v, twice that when mismatch lifts the output cm 20 mv

@@ -16,7 +16,7 @@ both ends removes the rail's common mode and the switches' signal-dependent char
 ```
              sampler                               ota + boost_n + boost_p          adc_load
 vinp -Rs-[TG p1d]-+ plp -Cs (4 units)-+ sump ---- in-          out+ -+- voutp -[TG]-+ 0.5 pF -+ botp
-                  |[short p2]         |[TG p1e] vcmi  folded cascode |0.47 pF        |        |[ck]
+                  |[short p2]         |[NMOS p1e] vcmi folded cascode|0.47 pF        |        |[ck]
 vinn -Rs-[TG p1d]-+ pln -Cs (4 units)-+ sumn ---- in+          out- -+- voutn -[TG]-+ 0.5 pF -+ botn
                    Cf (1 unit) from each summing node to its output     track gates open at rst,
                    output reset to vcm and bridge in phi1 [p1d]        bottom plates open on ck
@@ -194,7 +194,7 @@ the signoff configuration, and the top level `wattsense` is included by the test
 | Block | Ports | Contents |
 |---|---|---|
 | wattsense | vdda vssa vinp vinn vcm ibias pd preset zero phi1 phi2 voutp voutn | top level, wiring and the wire loads between the drawn cells |
-| sampler | vinp vinn plp pln sump sumn voutp voutn vcm vcmip vcmin p1e p1eb p1d p1db p2 p2b zero zerob vdda vssa | input gates, plate short, Cs as 4 cap_cmim units of 0.25 pF a side, Cf as 1 unit, summing-node switches (NMOS with a PMOS partner), output reset gates (200 um NMOS, 380 um PMOS) and the 400 um bridge between the outputs, a 6 pF NMOS gate capacitor on vcm, the zero latch and the gate from plp to vinn; drawn |
+| sampler | vinp vinn plp pln sump sumn voutp voutn vcm vcmip vcmin p1e p1d p1db p2 p2b zero zerob vdda vssa | input gates, plate short, Cs as 4 cap_cmim units of 0.25 pF a side, Cf as 1 unit, NMOS summing-node switches, output reset gates (200 um NMOS, 380 um PMOS) and the 400 um bridge between the outputs, a 6 pF NMOS gate capacitor on vcm, the zero latch and the gate from plp to vinn; drawn |
 | ota | inp inn outp outn ctl vbp vbpc vbn vbnc xp xn yp yn gnp gnn gpp gpn vdda vssa | 500 uA tail, PMOS input pair of 4 instances a side in common-centroid order, folding sinks split into a fixed part (vbn) and a CMFB part (ctl), 140 uA cascode branches driven by the boosters, 0.47 pF between the outputs for the noise bandwidth; drawn |
 | boost_n | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | PMOS-input folded-cascode booster for the NMOS cascodes, common-mode loop against vbnc, 140 fF on each output; drawn |
 | boost_p | inp inn outp outn senp senn vbp vbpc vbn vbnc vdda vssa | NMOS-input folded-cascode booster for the PMOS cascodes, common-mode loop against vbpc; drawn |

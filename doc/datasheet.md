@@ -103,7 +103,7 @@ schematic, and ctrl its routed gates.
 | rule_wide_checked: Space beside wide metal: pairs of wide metal measured | at least 1 pairs | 10 pairs | 10 pairs (no corner) | met | drawn cells |
 | zero_edges: Samples neither zero nor normal within 60 uV, cal moved from 0.1 ns before to 0.1 ns after the fall of phi1 | at most 0 samples |  | 0 samples (ss_hot) | met | extracted front end, with ctrl as its routed gates |
 | startup_valid: First cycle flagged valid by ctrl, less the wake-up cycles (every corner) | at least 0 cycles | 9 cycles | 7 cycles (ss_cold) | met | extracted front end, with ctrl as its routed gates |
-| startup_mismatch: Wake-up under mismatch from the powered-down operating point, every sample (every corner) | at most 20 cycles |  |  | open | extracted front end |
+| startup_mismatch: Wake-up under mismatch from the powered-down operating point, every sample (every corner) | at most 20 cycles |  |  | not measured | extracted front end |
 | main_mismatch: Staircase under mismatch, zero at one end of vcore, ramp to the other (every corner) | at most 0.6 % FS | 0.1587 to 0.3082 % FS | 0.31077 % FS (ff_cold sample 2) | met | extracted front end |
 | reset_gm_ron: Output clamp in phi1: one side's input-pair gm times the reset gates' differential resistance, every seed (every corner) | at most 0.3 gm Ron | 0.01826 to 0.02705 gm Ron | 0.21811 gm Ron (ss_cold sample 5) | met | extracted front end |
 | boost_window_low: Slower boost loop's unity-gain frequency over the closed loop's (every corner) | at least 1 ratio | 2.687 ratio | 2.6233 ratio (ff_cold) | met | extracted front end |
