@@ -20,9 +20,11 @@ vcal cal 0 0
 xctrl phi1 rst_n en cal pds pres valid cal_flag zeros vdda vssa ctrl
 
 * the powered-down operating point: the power-down clamps hold vbn, vbnc and vcmi low and vbp and
-* vbpc high. without these starting values the solver's source stepping sends the reference
-* current through the cmfb switches at ss_cold and does not converge
+* vbpc high, and the summing nodes follow vcmi through their switches. without these starting
+* values the solver's source stepping sends the reference current through the cmfb switches at
+* ss_cold, or finds no level for the summing nodes, and does not converge
 .nodeset v(xdut.vbn)=0 v(xdut.vbnc)=0 v(xdut.vcmi)=0 v(xdut.vbp)={vdd} v(xdut.vbpc)={vdd}
++ v(xdut.sump)=0 v(xdut.sumn)=0
 
 .save v(phi1) v(phi2) v(srcp) v(srcn) v(voutp) v(voutn) v(vcm) v(valid) v(pd) v(preset)
 + v(xadc.topp) v(xadc.botp) v(xadc.topn) v(xadc.botn)

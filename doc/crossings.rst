@@ -112,10 +112,13 @@ the slow NMOS summing-node switch, with 0.55 V of gate drive, no longer resets t
 phi1, and part of the previous step is left on it. The switch gained a 1 um PMOS partner on
 p1eb; a copy of the same run with it gave -298.5 mV. The case is kept as the corner sf of
 ``signoff/operating.toml``, whose row step_error holds each settled step within 0.5 % of
-4 x 75 mV (-0.047 % at sf in the CI run of 2026-12-25).
+4 x 75 mV (-0.047 % at sf in the CI run of 2026-12-25). The tracking bias later lowered vcmi at
+sf to 0.55 V, where the NMOS switch resets the island alone, and the partner was removed again
+for its noise (noise pass below).
 
-The fast-hot crossing is the noisiest case found, so the configuration holds noise there too
-(row noise_fast_hot). Its saturation margin is the corner ff_hot of ``signoff/operating.toml``.
+The configuration holds noise at the fast-hot crossing (row noise_fast_hot) and with the same
+devices at 1.32 V (row noise_fast_hot_high). Its saturation margin is the corner ff_hot of
+``signoff/operating.toml``.
 
 Second pass
 -----------
@@ -219,3 +222,57 @@ row of settling, which gates nothing, is missed there as at every corner.
 
 The fall at x_sf now settles to -300.22 mV (-279.30 mV in the first pass, before the summing-node
 switch had its PMOS partner).
+
+Noise pass
+----------
+
+Run on commit 895c5c6, whose summing-node switches are NMOS alone, as ``signoff sim
+sweeps/crossings.toml noise --corner ... --at vdd=1.08,1.2,1.32 --at temp=105``, with the seven
+drawn cells extracted. The noise of the clocked circuit is an estimate from .noise (kT/C of the
+island in phi1 and the amplify phase at the ADC capacitors). Each combination of transistors and
+passives ran at 105 C and three supplies, with vcore at 0.7 V for ss transistors, 1.0 V for ff
+and 0.85 V otherwise. Figures in uV, input-referred, against the specification's 170 uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14
+
+   * - Transistors, passives
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - ss, bcs
+     - 167.90
+     - 163.66
+     - 160.39
+   * - ff, bcs
+     - 161.32
+     - 159.76
+     - 158.85
+   * - sf, typical
+     - 156.22
+     - 152.89
+     - 150.86
+   * - tt, typical
+     - 155.15
+     - 152.39
+     - 150.63
+   * - fs, typical
+     - 154.39
+     - 152.15
+     - 150.62
+   * - ss, wcs
+     - 153.60
+     - 149.39
+     - 146.06
+   * - ff, wcs
+     - 146.32
+     - 144.66
+     - 143.66
+
+The noisiest case found is ss transistors with bcs passives at 1.08 V and 105 C, 167.90 uV
+(phi1 135.19 uV, amplify phase 99.57 uV), 1.2 % under the limit. The small bcs capacitors raise
+the phi1 term and the slow, hot OTA the amplify term. No row of ``signoff/wattsense.toml``
+holds it, because a corner with ss transistors and bcs passives would run every row of the
+configuration there. With the PMOS partners of the summing-node switches, fast transistors at
+1.2 and 1.32 V read 170.95 and 175.15 uV (doc/notes/noise-top-of-the-supply.md).

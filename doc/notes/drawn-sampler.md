@@ -38,7 +38,9 @@ unit is on its summing node.
 - The summing-node switches (xsp, xspq and xsn, xsnq) sit in two small blocks at the array's
   right edge, each on its own side of the array's middle. The summing column between them and the
   array carries sump and sumn only, with no trunk beside it. The clock tracks p1e and p1eb of
-  these blocks run to the right, away from that column.
+  these blocks run to the right, away from that column. The PMOS partners xspq and xsnq, their
+  NWell ties and the p1eb track were later removed (doc/notes/noise-top-of-the-supply.md), and
+  each block now holds its NMOS switch over a substrate tie.
 - The input gates, zero gate, zero latch and its drivers and the voutp reset gates form the P-side
   band above the array, an NMOS segment and a PMOS segment side by side, each over its own tie.
   The N-side band below the array holds the vinn input gates, the plate short, the voutn reset

@@ -10,7 +10,9 @@ the whole front end now holds 201 transistors in place of 239.
 
 p1eb is the inverted phi1 pin and p1e the inverse of p1eb, with no buffer in front. p1eb therefore
 leads p1e by about 30 ps (45 ps at ss_hot), and its edge follows the 0.2 ns edge of the bench's
-phi1. p1eb drives only the two 1 um PMOS partners of the summing-node switches.
+phi1. Outside clkgen p1eb drove only the two 1 um PMOS partners of the summing-node switches,
+which were later removed (doc/notes/noise-top-of-the-supply.md), so it now loads only p1e's
+inverter and the p1d delay.
 
 The late fall of p1d comes from one skewed inverter on p1eb. Its pull-down (xyn, 0.15/2.8 um)
 discharges node y slowly after phi1 falls, while its pull-up at full strength lets y, and with it
