@@ -276,3 +276,7 @@ the phi1 term and the slow, hot OTA the amplify term. No row of ``signoff/wattse
 holds it, because a corner with ss transistors and bcs passives would run every row of the
 configuration there. With the PMOS partners of the summing-node switches, fast transistors at
 1.2 and 1.32 V read 170.95 and 175.15 uV (doc/notes/noise-top-of-the-supply.md).
+
+Without the partner the settling bench at x_sf on the same commit (``signoff sim
+sweeps/crossings.toml settling --corner x_sf``) settles the falling step to -299.46 mV and the
+rising one to +299.61 mV, within 31.3 ns, so the NMOS switch alone resets the island there.

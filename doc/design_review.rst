@@ -227,11 +227,13 @@ Magic's netlist, no row without mismatch moved by more than 0.4 % of its figure 
        -279.3 mV against -300 mV, because vcmi sits near 0.65 V and the slow NMOS summing-node
        switch no longer reset the island in phi1.
      - main function at sf
-     - Each summing-node switch has a 1 um PMOS partner on p1eb. A scratch copy of the sf run
-       with it gave -298.5 mV.
+     - Each summing-node switch had a 1 um PMOS partner on p1eb (-298.5 mV in a scratch copy of
+       the sf run). Once the tracking bias held vcmi at sf at 0.55 V, the partner was removed
+       for its noise (Y1), and the NMOS switch resets the island alone.
      - Row step_error of the schematic configuration (each settled step within 0.5 % of
        4 x 75 mV) at its six corners, sf among them: -0.020 % at tt, -0.050 at ss_hot, -0.014
-       at ff_cold, -0.070 at ss_cold, -0.079 at ff_hot and -0.047 at sf.
+       at ff_cold, -0.070 at ss_cold, -0.079 at ff_hot and -0.047 at sf. CI, without the partner:
+       -0.179 % at sf and -0.234 % at worst (ff_hot).
 
 Changed plan
 ------------
@@ -580,3 +582,26 @@ from the clean-clone CI run recorded in the README.
        the amplify-phase gain is read with a bench current between the plates.
      - CI on 4f7796d, sampler drawn (28.6 and 28.2 fF of summing-node wiring): noise 138.0 uV
        at tt, 153.9 at ss_hot, and 167.0 uV at the fast-hot crossing.
+
+Noise at the top of the supply
+------------------------------
+
+One case was found by a run of the landed design outside the review rounds. Its figures name
+their run in ``doc/notes/noise-top-of-the-supply.md``; those given as CI come from the
+clean-clone CI run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - Y1
+     - Noise 175.1 uV at ff, bcs, 1.32 V, 105 C: vcmi at 0.74 V opens the summing-node switches'
+       PMOS partners, whose channel noise is 1.9 times 4kT gds.
+     - noise
+     - Partners removed.
+     - Row noise_fast_hot_high, CI: 158.85 uV.

@@ -43,7 +43,7 @@ mode changes only while every input gate is off.
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-26 (`make test` on commit 4f7796d). The rows
+Figures from the clean-clone CI run of 2026-12-27 (`make test` on commit e9e8744). The rows
 of `signoff/wattsense.toml` and `signoff/operating.toml` ran on the seven drawn cells extracted
 (the OTA core, clkgen, the sampler, bias and cmfb), their fingers merged by
 `layout/merge_fingers.py` except the ota's input pair's and the bias replicas', with ctrl as its
@@ -55,44 +55,45 @@ fixed seeds. A row that is not met, or not built, stands in `signoff/pending`.
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
 |---|---|---|---|---|---|
-| main_tt, staircase worst cycle error | at most 0.6 % FS | 0.105 % FS | (tt only) | met | extracted |
-| main_corners, staircase worst cycle error | at most 0.6 % FS | 0.105 % FS | 0.115 % FS (ff_cold) | met | extracted |
-| settling to 0.1 % | at most 40 ns | 31.6 ns | 39.8 ns (ss_hot) | met | extracted |
-| settling_stretch (gates nothing) | at most 20 ns | 31.6 ns | 39.8 ns (ss_hot) | missed, stretch | extracted |
-| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.283 to +0.106 % | -0.319 % (ff_cold) | met | extracted |
+| main_tt, staircase worst cycle error | at most 0.6 % FS | 0.101 % FS | (tt only) | met | extracted |
+| main_corners, staircase worst cycle error | at most 0.6 % FS | 0.101 % FS | 0.115 % FS (ff_cold) | met | extracted |
+| settling to 0.1 % | at most 40 ns | 31.3 ns | 39.5 ns (ss_hot) | met | extracted |
+| settling_stretch (gates nothing) | at most 20 ns | 31.3 ns | 39.5 ns (ss_hot) | missed, stretch | extracted |
+| gain_error, mean -/+ 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.331 to +0.154 % | -0.390 % (ff_cold) | met | extracted |
 | dc_gain | at least 75 dB | 93.7 dB | 86.5 dB (ss_hot) | met | extracted |
 | pm_diff | at least 55 deg | 88.6 deg | 88.0 deg (ff_cold) | met | extracted |
 | pm_cm | at least 55 deg | 100.9 deg | 98.1 deg (ss_cold) | met | extracted |
 | pm_boost_n | at least 55 deg | 74.4 deg | 72.6 deg (ff_cold) | met | extracted |
 | pm_boost_p | at least 55 deg | 65.3 deg | 65.0 deg (ss_cold) | met | extracted |
-| noise, input-referred, estimated from kT/C and .noise | at most 170 uV | 138.0 uV | 153.9 uV (ss_hot) | met | extracted |
-| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -4.93 to +4.75 mV | (tt only) | met | extracted |
+| noise, input-referred, estimated from kT/C and .noise | at most 170 uV | 136.8 uV | 153.6 uV (ss_hot) | met | extracted |
+| offset, mean -/+ 3 sigma of 30 seeds | -6 to 6 mV | -4.14 to +3.86 mV | (tt only) | met | extracted |
 | power | at most 1.5 mW | 1.215 mW | (tt only) | met | extracted |
 | startup from the powered-down operating point, pd, preset and zero from ctrl's gates | at most 20 cycles | 9 | 11 (ss_cold) | met | extracted |
-| model_agreement, model gain error less the transistors' | -0.1 to 0.1 pp | +0.030 pp | +0.069 pp (ss_cold) | met | model and extracted |
+| model_agreement, model gain error less the transistors' | -0.1 to 0.1 pp | +0.029 pp | +0.065 pp (ss_cold) | met | model and extracted |
 | logic_errors, logic_checks, logic_reset | 0 errors, at least 100 checks, 0 unknowns | 0 errors, 1873 checks, 0 unknowns | (no corner) | met | testbench on RTL and model, reset test on RTL and gates |
 | flow_setup, flow_hold, flow_violations | slack at least 0 ns, 0 violations | | 29.22 ns setup, 0.112 ns hold, 0 violations (slow and fast) | met | routed ctrl |
-| rule_lu_b, rule_wide_space, rule_wide_checked | at most 20 um, 0 pairs, at least 1 pair | 12.91 um, 0 pairs, 10 pairs | (no corner) | met | layout |
+| rule_lu_b, rule_wide_space, rule_wide_checked | at most 20 um, 0 pairs, at least 1 pair | 12.91 um, 0 pairs, 8 pairs | (no corner) | met | layout |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Typical (tt) | Worst over corners | Status | From |
 |---|---|---|---|---|---|
-| model_settling, model against transistors 10 ns into phi2 | -2 to 2 ns | +0.50 ns | +1.85 ns (ss_cold) | met | model and extracted |
+| model_settling, model against transistors 10 ns into phi2 | -2 to 2 ns | +0.50 ns | +1.86 ns (ss_cold) | met | model and extracted |
 | startup_valid, first cycle flagged valid by ctrl less the wake-up cycles | at least 0 cycles | 9 | 7 (ss_cold) | met | extracted |
-| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.146 to 0.311 % FS | 0.311 % FS (ff_cold, seed 2) | met | extracted |
-| boost_window_low, slower boost loop over the closed loop | at least 1 | 2.69 | 2.62 (ff_cold) | met | extracted |
+| main_mismatch, staircase with its zero at one end of vcore, 3 seeds | at most 0.6 % FS | 0.112 to 0.348 % FS | 0.348 % FS (tt, seed 2) | met | extracted |
+| boost_window_low, slower boost loop over the closed loop | at least 1 | 2.68 | 2.62 (ff_cold) | met | extracted |
 | boost_window_high, non-dominant pole over the faster boost loop | at least 1 | 21.8 | 17.0 (ss_cold) | met | extracted |
-| startup_mismatch, wake-up from the powered-down operating point, 3 seeds | at most 20 cycles | 8 to 9 | no wake-up (seed 1 at every corner) | missed, pending | extracted |
-| noise_fast_hot, noise at ff, bcs, 1.08 V, 105 C | at most 170 uV | (one case) | 167.0 uV | met | extracted |
-| vcm_kick, vcm pin against its mean over a late cycle at zero input | at most 20 mV | 11.7 mV | 13.7 mV (ff_cold) | met | extracted |
-| reset_gm_ron, output clamp in phi1, every seed of 30, read in the gain bench | at most 0.3 | | 0.218 (ss_cold, seed 5) | met | extracted |
-| zero_residual, zero sample with 75 mV on the taps less a normal sample with both taps on vinn's tap | -60 to 60 uV | -28.0 uV | -28.0 uV (tt) | met | extracted |
+| startup_mismatch, wake-up from the powered-down operating point, 3 seeds | at most 20 cycles | 9 to 10 | 11 (ss_cold) | met | extracted |
+| noise_fast_hot, noise at ff, bcs, 1.08 V, 105 C | at most 170 uV | (one case) | 161.3 uV | met | extracted |
+| noise_fast_hot_high, noise at ff, bcs, 1.32 V, 105 C | at most 170 uV | (one case) | 158.8 uV | met | extracted |
+| vcm_kick, vcm pin against its mean over a late cycle at zero input | at most 20 mV | 11.7 mV | 13.5 mV (ff_cold) | met | extracted |
+| reset_gm_ron, output clamp in phi1, every seed of 30, read in the gain bench | at most 0.3 | | 0.269 (ss_cold, seed 6) | met | extracted |
+| zero_residual, zero sample with 75 mV on the taps less a normal sample with both taps on vinn's tap | -60 to 60 uV | -28.5 uV | -28.5 uV (tt) | met | extracted |
 | zero_edges, samples neither zero nor normal, cal moved 0.1 ns about the fall of phi1 | none | | 0 (ss_hot and ff_cold) | met | extracted, ctrl's gates |
 | headroom, least Vds - Vdsat of the output branches and boosters | at least 30 mV | 37.4 mV | 19.1 mV (ss_hot) | missed, pending | extracted |
-| cascode_current, least rising cascode current in a 75 mV step | at least 30 uA | 48.3 uA | 44.0 uA (ff_cold) | met | extracted |
-| cascode_current_82, the same in an 82 mV step | at least 30 uA | 42.2 uA | 37.5 uA (ff_cold) | met | extracted |
-| step_error, each settled 300 mV step against 4 x 75 mV | -0.5 to 0.5 % | -0.138 % | -0.249 % (ff_hot) | met | extracted |
+| cascode_current, least rising cascode current in a 75 mV step | at least 30 uA | 48.3 uA | 44.1 uA (ff_cold) | met | extracted |
+| cascode_current_82, the same in an 82 mV step | at least 30 uA | 41.9 uA | 37.4 uA (ff_cold) | met | extracted |
+| step_error, each settled 300 mV step against 4 x 75 mV | -0.5 to 0.5 % | -0.130 % | -0.234 % (ff_hot) | met | extracted |
 
 The sampler, cmfb, bias and clkgen rows of `signoff/core.toml` are in the layout section.
 
@@ -104,23 +105,28 @@ above (extracted front end).
 
 Open, and on `signoff/pending` with their figures: the 30 mV saturation margin of the output
 branches, 19.1 mV at ss_hot and 19.3 mV at ff_hot with the tracking bias, which is within 0.4 mV
-of what the drawn core leaves any bias at 1.08 V (six recorded attempts); the wake-up under
-mismatch on seed 1, whose output common mode settles 20.4 to 23.9 mV below vcm at the four
-corners, just outside the wake criterion's 20 mV (three recorded attempts); the output common
-mode of the first samples after a preset start under mismatch, -137.8 to +45.9 mV from vcm over
-the gain bench's 120 runs; the planted booster fault, which no row catches since boost_n's pair
-was enlarged (a listed miss); and the second channel, which is not built. The settled output
-common mode under mismatch is the branches' common-mode balance d, which the bias replicas set
-(doc/notes/output-cm-under-mismatch.md). The drawn cells renumber and split the devices whose
-mismatch the kit draws in netlist order, so the seeded rows read other draws than in the runs
-before, and seed 1 is the draw near the edge.
+of what the drawn core leaves any bias at 1.08 V (six recorded attempts); the output common
+mode of the first samples after a preset start under mismatch, -88.0 to +74.1 mV from vcm over
+the gain bench's 120 runs; two planted faults that no row catches, the booster fault since
+boost_n's pair was enlarged and the dropped output capacitor since the noise rows gained margin
+(listed misses); and the second channel, which is not built. The settled output common mode
+under mismatch is the branches' common-mode balance d, which the bias replicas set
+(doc/notes/output-cm-under-mismatch.md). The kit draws mismatch in netlist order, so a change
+that adds or removes devices gives every seeded row other draws. The wake-up under mismatch is
+met on the draws of this netlist (8 to 11 cycles), while on those of the netlist before, seed 1
+settled 20.4 to 23.9 mV below vcm, outside the wake criterion's 20 mV, at all four corners. The
+spread of d did not change, so another draw can again fall outside.
 
 Every row met with only the OTA core drawn (CI run on b5c5115) is met with the seven cells drawn.
 Drawing the sampler at first missed vcm_kick (29.1 mV at tt) and settling (40.96 ns at ss_hot),
 which staggered contacts in its reset gates and bridge and resized PMOS reset gates (380 um) and
 bridge (400 um) mended (doc/notes/drawn-sampler-edges.md). The noise bench's amplify-phase gain
 read 113 once the zero gate coupled the other tap to plp, and now drives the plates by a bench
-current (doc/notes/noise-read-from-the-circuit.md).
+current (doc/notes/noise-read-from-the-circuit.md). With fast transistors at 1.32 V and 105 C
+the noise read 175.1 uV, because vcmi near 0.74 V opened the PMOS partners of the summing-node
+switches, whose channel noise in the kit's model is 1.9 times 4kT gds. The partners were
+removed, and the row noise_fast_hot_high now holds that case (doc/notes/noise-top-of-the-supply.md).
+doc/crossings.rst gives the noise at every crossing of transistors, passives and supply at 105 C.
 
 ## Budget
 
@@ -230,8 +236,8 @@ testbench and zero in the zero_edges testbench.
 With en high, pd is released on the next rise of phi1, which starts cycle 0. preset stays high
 through cycle 5 and falls on the rise of phi1 that starts cycle 6. valid is first set for the
 sample of cycle 18. The worst wake-up under mismatch was 14 cycles when the count was set, 12 in
-the CI run on e617e21 and 17 in the run on b5c5115 (startup_mismatch), so the count leaves 1 to 6
-cycles of margin, except on the draw of that run that does not wake at ss_hot.
+the CI run on e617e21, 17 in the run on b5c5115 and 11 in the run on e9e8744 (startup_mismatch),
+so the count leaves 1 to 7 cycles of margin on the draws that wake.
 With en low, pd and preset are asserted on the next rise of
 phi1, so the front end powers down within a cycle, and valid falls on the next fall of phi1.
 
@@ -357,12 +363,12 @@ schematic. The clean-clone CI run recorded in the results gave, extracted:
 | boost_p | 2797.0 | 73 | 128.6 | boost_p_gain, open-loop DC gain | at least 40 dB | 49.8 dB | 45.6 dB (ss_hot) |
 | ota | 16365.6 | 1552 | 713.9 | ota_gain, open-loop DC gain with held cascode gates | at least 40 dB | 46.4 dB | 43.4 dB (ss_hot) |
 | clkgen | 1772.8 | 26 | 119.7 | clkgen_early, p1d fall less p1e fall | at least 0.5 ns | 1.242 ns | 0.842 ns (ff_cold) |
-| | | | | clkgen_p2, p2 rise less p1d fall | above 0 ns | 1.954 ns | 1.145 ns (ss_hot) |
-| sampler | 14055.4 | 2422 | 766.8 | sampler_gain, differential charge gain from the plates | 3.996 to 4.004 | 3.99995 | 3.99995 (ff_cold) |
+| | | | | clkgen_p2, p2 rise less p1d fall | above 0 ns | 1.974 ns | 1.163 ns (ss_hot) |
+| sampler | 13932.8 | 2421 | 750.6 | sampler_gain, differential charge gain from the plates | 3.996 to 4.004 | 3.99996 | 3.99995 (ff_cold) |
 | bias | 8174.8 | 778 | 315.8 | bias_lines, largest line difference from the schematic | at most 10 mV | 0.001 mV | 0.001 mV (tt) |
 | cmfb | 2013.0 | 136 | 93.5 | cmfb_ctl, settled ctl against the schematic | at most 5 mV | 1.540 mV | 1.823 mV (ff_cold) |
 
-The seven cells cover 49,330 um2, of which the devices take 5,290 um2. After the ota, the sampler
+The seven cells cover 49,210 um2, of which the devices take 5,290 um2. After the ota, the sampler
 (its capacitor array with the dummy ring, 2,995 um2 of MIM) and the bias are the largest.
 
 DRC is clean and LVS matches for all seven cells. The drawn cells carry no wire-load estimates,
@@ -444,15 +450,13 @@ Six planted faults run in CI: five as `[[fault]]` entries of `signoff/wattsense.
 layout fault of the sampler in `signoff/core.toml`. Each is a patch in `tests/faults/` that
 signoff applies to a copy of the project before its build (`make extracted` for the circuit and
 layout faults of the wattsense rows, `make layout` for the sampler's). The figures are from the
-CI run on 4f7796d, except the model bench's, which comes from the run on dc02266. Each fault
-copy runs only the row that its fault must fail, so signoff also reports the pending row of
-startup_mismatch in every copy as having nothing failing under it. The faults' verdicts are
-taken from their own rows, so this does not change them.
+CI run on e9e8744, except the model bench's, which comes from the run on dc02266. Each fault
+copy runs only the row that its fault must fail.
 
 | Patch | What it plants | Must fail |
 |---|---|---|
 | boost_n_load_cap.patch | boost_n drawn and netlisted without its two 140 fF output loads | pm_boost_n; a listed miss since the larger booster (59.01 to 63.23 deg without the loads) |
-| ota_diff_cap_dropped.patch | the ota's 0.47 pF capacitor between its outputs left out of its netlist and layout | noise_fast_hot (caught: 172.8 uV) |
+| ota_diff_cap_dropped.patch | the ota's 0.47 pF capacitor between its outputs left out of its netlist and layout | noise_fast_hot; a listed miss since the summing-node switches lost their PMOS partners (167.26 uV, caught at 172.8 uV before) |
 | ota_tie_row_dropped.patch | the substrate tie row between the folding sinks and the NMOS cascodes left out of the ota | rule_lu_b (caught: 29.61 um) |
 | pmos_cascodes_unboosted.patch | the ota's PMOS cascode gates wired to vbpc, boost_p's common-mode reference, instead of to boost_p's outputs; the operating point stays, the boost is lost | dc_gain (caught: 66.2 to 70.5 dB over the corners). The model bench on a patched copy at tt (`signoff sim`) read A0 70.9 dB instead of 94.2 dB and a gain error of -0.179 % against the transistors' -0.212 %, so the model follows the slip |
 | valid_early.patch | ctrl raises valid one cycle early (the wake count compared one short) | logic_errors (caught: 7 failed checks) |
@@ -471,7 +475,7 @@ Three configurations are judged:
 
 | Configuration | Kind | Netlists | Rows |
 |---|---|---|---|
-| `signoff/wattsense.toml` | models | the seven drawn cells extracted (fingers merged), ctrl as its routed gates in the PDK's standard cells, adc_load as its schematic | every locked row of the specification, and the project's zero_edges, startup_valid, startup_mismatch, main_mismatch, model_settling, boost_window_low, boost_window_high, noise_fast_hot, vcm_kick, reset_gm_ron and zero_residual; the model, logic, flow and layout-rule benches; five planted faults |
+| `signoff/wattsense.toml` | models | the seven drawn cells extracted (fingers merged), ctrl as its routed gates in the PDK's standard cells, adc_load as its schematic | every locked row of the specification, and the project's zero_edges, startup_valid, startup_mismatch, main_mismatch, model_settling, boost_window_low, boost_window_high, noise_fast_hot, noise_fast_hot_high, vcm_kick, reset_gm_ron and zero_residual; the model, logic, flow and layout-rule benches; five planted faults |
 | `signoff/operating.toml` | models | the same netlists, the drawn cells named after their schematic devices | rows read from devices by name: headroom, cascode_current, cascode_current_82 and step_error; corners of the specification plus ff_hot and sf |
 | `signoff/core.toml` | analog | the seven drawn cells | DRC, LVS, extraction, one row on each cell alone, and the planted sampler fault |
 
@@ -492,24 +496,17 @@ installs them with apt-get before it calls `make test`.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone on this
 8-core machine with an empty HOME and nothing else running (`env -i PATH="$PATH"
-PDK_ROOT="$PDK_ROOT" HOME= bash .ci/run`), the CI run of 2026-12-26 on commit 4f7796d took
-1614 s (27 minutes) and ended with exit 0: `signoff/core.toml` SIGNOFF PASS,
-`signoff/operating.toml` and `signoff/wattsense.toml` SIGNOFF OPEN with everything that failed on
-the pending list. The three configurations ran side by side: `signoff/operating.toml` took 158 s
-for its rows, and `signoff/wattsense.toml` 1445 s for its rows and 107 s for its five faults. The
-run before it, on d3cd71b, took 2074 s, because the long runs of the project's own rows
-(zero_edges, startup_mismatch, staircase_mismatch) started last. signoff dispatches the locked
-rows first and then the project's rows in the order of `signoff/wattsense.toml`, so the longest
-of them now come first, the wake-up run ends 23 cycles after the release (27 before) and
-zero_edges moves cal over five offsets (seven before). The output clamp's row reads in the gain
-bench, which removed 120 runs of a deck of its own. The last clean-clone run, on commit a47fb2b
-(the records of the run on 4f7796d and a shared picture helper for the layout scripts), took
-1511 s (25 minutes) with exit 0 and the same verdicts: `signoff/operating.toml` 132 s, and
-`signoff/wattsense.toml` 1358 s for its rows and 95 s for its faults. A clean-clone run on
-commit 7340305, which adds only documents and a configuration comment, took 1614 s (27 minutes)
-with exit 0 and the same verdicts (`signoff/operating.toml` 140 s, `signoff/wattsense.toml`
-1430 s for its rows and 124 s for its faults), so the time varies by about 100 s from run to run
-on this machine. doc/notes/ci-time.md holds the ledgers and the attempts.
+PDK_ROOT="$PDK_ROOT" HOME= bash .ci/run`), the CI run of 2026-12-27 on commit e9e8744 took 836 s
+(14 minutes) and ended with exit 0: `signoff/core.toml` SIGNOFF PASS, `signoff/operating.toml`
+and `signoff/wattsense.toml` SIGNOFF OPEN with everything that failed on the pending list. The
+three configurations ran side by side: `signoff/operating.toml` took 70 s for its rows, and
+`signoff/wattsense.toml` 732 s for its rows and 68 s for its five faults. signoff dispatches the
+locked rows first and then the project's rows in the order of `signoff/wattsense.toml`, so the
+longest of them come first. The runs of the day before took 1511 to 1614 s. The machine, not the
+circuit, makes the difference: the staircase deck at tt took 152 s on commit 894dfe0, whose
+sampler still had the PMOS partners, and 147 s on e9e8744, both on the day of this run, against
+about 420 s a run in the ledger of the run on 4f7796d. doc/notes/ci-time.md holds the ledgers and
+the attempts.
 
 ## Documents
 

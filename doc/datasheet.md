@@ -10,7 +10,7 @@ differential folded-cascode OTA with gain-boosted cascodes amplifies the charge 
 sequencer ctrl wakes the circuit from power-down and flags each valid and each calibration
 sample.
 
-Figures are from the clean-clone CI run of 2026-12-26 on commit 4f7796d (make test, 1614 s), with the seven drawn cells extracted.
+Figures are from the clean-clone CI run of 2026-12-27 on commit e9e8744 (make test, 836 s), with the seven drawn cells extracted.
 
 ## Pins
 
@@ -77,21 +77,21 @@ schematic, and ctrl its routed gates.
 
 | Row | Limit | Typical | Worst | Status | Source |
 |---|---|---|---|---|---|
-| main_tt: Staircase, 100 cycles, worst cycle error (typical) | at most 0.6 % FS | 0.1052 % FS | 0.10516 % FS (tt) | met | extracted front end |
-| main_corners: Staircase, 100 cycles, worst cycle error (every corner) | at most 0.6 % FS | 0.1052 % FS | 0.11548 % FS (ff_cold) | met | extracted front end |
-| settling: Settling of a 300 mV differential output step to 0.1 % from the amplify phase | at most 40 ns | 31.56 ns | 39.822 ns (ss_hot) | met | extracted front end |
-| settling_stretch: Stretch: 0.1 % settling within 20 ns | at most 20 ns | 31.56 ns | 39.822 ns (ss_hot) | missed (stretch, gates nothing) | extracted front end |
-| gain_error: Closed-loop gain error against 4 before trim, mean +/- 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.2834 to 0.106 % | -0.31934 % (ff_cold, 3sigma of 30 samples) | met | extracted front end |
+| main_tt: Staircase, 100 cycles, worst cycle error (typical) | at most 0.6 % FS | 0.1007 % FS | 0.10073 % FS (tt) | met | extracted front end |
+| main_corners: Staircase, 100 cycles, worst cycle error (every corner) | at most 0.6 % FS | 0.1007 % FS | 0.11519 % FS (ff_cold) | met | extracted front end |
+| settling: Settling of a 300 mV differential output step to 0.1 % from the amplify phase | at most 40 ns | 31.31 ns | 39.545 ns (ss_hot) | met | extracted front end |
+| settling_stretch: Stretch: 0.1 % settling within 20 ns | at most 20 ns | 31.31 ns | 39.545 ns (ss_hot) | missed (stretch, gates nothing) | extracted front end |
+| gain_error: Closed-loop gain error against 4 before trim, mean +/- 3 sigma of 30 seeds | -0.5 to 0.5 % | -0.3309 to 0.1543 % | -0.39006 % (ff_cold, 3sigma of 30 samples) | met | extracted front end |
 | dc_gain: OTA open-loop DC gain | at least 75 dB | 93.72 dB | 86.5 dB (ss_hot) | met | extracted front end |
-| pm_diff: Phase margin, differential loop in the amplify phase | at least 55 deg | 88.64 deg | 88.042 deg (ff_cold) | met | extracted front end |
-| pm_cm: Phase margin, common-mode loop | at least 55 deg | 100.9 deg | 98.064 deg (ss_cold) | met | extracted front end |
-| pm_boost_n: Phase margin, NMOS-cascode boost loop | at least 55 deg | 74.38 deg | 72.647 deg (ff_cold) | met | extracted front end |
-| pm_boost_p: Phase margin, PMOS-cascode boost loop | at least 55 deg | 65.32 deg | 65.02 deg (ss_cold) | met | extracted front end |
-| noise: Input-referred noise, differential rms, estimated from kT/C and .noise | at most 170 uV | 138 uV | 153.86 uV (ss_hot) | met | extracted front end |
-| offset: Input-referred offset before trim, mean +/- 3 sigma of 30 seeds (typical) | -6 to 6 mV | -4.928 to 4.754 mV | -4.9282 mV (tt, 3sigma of 30 samples) | met | extracted front end |
-| power: Supply power at 10 MS/s | at most 1.5 mW | 1.215 mW | 1.2154 mW (tt) | met | extracted front end |
+| pm_diff: Phase margin, differential loop in the amplify phase | at least 55 deg | 88.64 deg | 88.039 deg (ff_cold) | met | extracted front end |
+| pm_cm: Phase margin, common-mode loop | at least 55 deg | 100.9 deg | 98.099 deg (ss_cold) | met | extracted front end |
+| pm_boost_n: Phase margin, NMOS-cascode boost loop | at least 55 deg | 74.38 deg | 72.645 deg (ff_cold) | met | extracted front end |
+| pm_boost_p: Phase margin, PMOS-cascode boost loop | at least 55 deg | 65.32 deg | 65.015 deg (ss_cold) | met | extracted front end |
+| noise: Input-referred noise, differential rms, estimated from kT/C and .noise | at most 170 uV | 136.8 uV | 153.6 uV (ss_hot) | met | extracted front end |
+| offset: Input-referred offset before trim, mean +/- 3 sigma of 30 seeds (typical) | -6 to 6 mV | -4.141 to 3.857 mV | -4.1414 mV (tt, 3sigma of 30 samples) | met | extracted front end |
+| power: Supply power at 10 MS/s | at most 1.5 mW | 1.215 mW | 1.2151 mW (tt) | met | extracted front end |
 | startup: Wake-up from power-down to valid conversions | at most 20 cycles | 9 cycles | 11 cycles (ss_cold) | met | extracted front end, with ctrl as its routed gates |
-| model_agreement: Model gain error minus transistor gain error | -0.1 to 0.1 pp | 0.03041 pp | 0.069424 pp (ss_cold) | met | model and extracted front end |
+| model_agreement: Model gain error minus transistor gain error | -0.1 to 0.1 pp | 0.02909 pp | 0.064938 pp (ss_cold) | met | model and extracted front end |
 | logic_errors: Logic bench around the model: failed checks | at most 0 errors | 0 errors | 0 errors (no corner) | met | testbench on the RTL and model, reset test on the RTL and gates |
 | logic_checks: Logic bench around the model: checks made | at least 100 checks | 1873 checks | 1873 checks (no corner) | met | testbench on the RTL and model, reset test on the RTL and gates |
 | logic_reset: Outputs unknown after reset | at most 0 outputs | 0 outputs | 0 outputs (no corner) | met | testbench on the RTL and model, reset test on the RTL and gates |
@@ -100,29 +100,29 @@ schematic, and ctrl its routed gates.
 | flow_violations: Violations after detailed routing | at most 0 violations | 0 violations | 0 violations (slow and fast corners) | met | routed layout of ctrl |
 | rule_lu_b: LU.b: farthest N+ outside a well from a substrate tie | at most 20 um | 12.91 um | 12.91 um (no corner) | met | drawn cells |
 | rule_wide_space: Space beside wide metal (Metal1 to TopMetal2): pairs too close | at most 0 pairs | 0 pairs | 0 pairs (no corner) | met | drawn cells |
-| rule_wide_checked: Space beside wide metal: pairs of wide metal measured | at least 1 pairs | 10 pairs | 10 pairs (no corner) | met | drawn cells |
+| rule_wide_checked: Space beside wide metal: pairs of wide metal measured | at least 1 pairs | 8 pairs | 8 pairs (no corner) | met | drawn cells |
 | zero_edges: Samples neither zero nor normal within 60 uV, cal moved from 0.1 ns before to 0.1 ns after the fall of phi1 | at most 0 samples |  | 0 samples (ss_hot) | met | extracted front end, with ctrl as its routed gates |
 | startup_valid: First cycle flagged valid by ctrl, less the wake-up cycles (every corner) | at least 0 cycles | 9 cycles | 7 cycles (ss_cold) | met | extracted front end, with ctrl as its routed gates |
-| startup_mismatch: Wake-up under mismatch from the powered-down operating point, every sample (every corner) | at most 20 cycles |  |  | not measured | extracted front end |
-| main_mismatch: Staircase under mismatch, zero at one end of vcore, ramp to the other (every corner) | at most 0.6 % FS | 0.1587 to 0.3082 % FS | 0.31077 % FS (ff_cold sample 2) | met | extracted front end |
-| reset_gm_ron: Output clamp in phi1: one side's input-pair gm times the reset gates' differential resistance, every seed (every corner) | at most 0.3 gm Ron | 0.01826 to 0.02705 gm Ron | 0.21811 gm Ron (ss_cold sample 5) | met | extracted front end |
-| boost_window_low: Slower boost loop's unity-gain frequency over the closed loop's (every corner) | at least 1 ratio | 2.687 ratio | 2.6233 ratio (ff_cold) | met | extracted front end |
-| boost_window_high: Main non-dominant pole (phase 135 deg down) over the faster boost loop's unity-gain frequency (every corner) | at least 1 ratio | 21.75 ratio | 17.005 ratio (ss_cold) | met | extracted front end |
-| noise_fast_hot: Input-referred noise at ff, bcs, 1.08 V, 105 C | at most 170 uV |  | 167.05 uV (ff_cold temp=105 vdd=1.08) | met | extracted front end |
-| noise_fast_hot_high: Input-referred noise at ff, bcs, 1.32 V, 105 C | at most 170 uV |  |  | not in the recorded run | extracted front end |
-| model_settling: Model against transistors: time shift of a full-scale step 10 ns into phi2 (every corner) | -2 to 2 ns | 0.501 ns | 1.8542 ns (ss_cold) | met | model and extracted front end |
-| vcm_kick: Largest deviation of the vcm pin from its mean over a late cycle at zero input (every corner) | at most 20 mV | 11.75 mV | 13.656 mV (ff_cold) | met | extracted front end |
-| zero_residual: Zero-mode sample with full scale on the taps, less the sample with both taps on vinn's tap, at the output (every corner) | -60 to 60 uV | -27.95 uV | -27.952 uV (tt) | met | extracted front end |
+| startup_mismatch: Wake-up under mismatch from the powered-down operating point, every sample (every corner) | at most 20 cycles | 9 to 10 cycles | 11 cycles (ss_cold sample 1) | met | extracted front end |
+| main_mismatch: Staircase under mismatch, zero at one end of vcore, ramp to the other (every corner) | at most 0.6 % FS | 0.1116 to 0.3483 % FS | 0.34827 % FS (tt sample 2) | met | extracted front end |
+| reset_gm_ron: Output clamp in phi1: one side's input-pair gm times the reset gates' differential resistance, every seed (every corner) | at most 0.3 gm Ron | 0.02016 to 0.03039 gm Ron | 0.26851 gm Ron (ss_cold sample 6) | met | extracted front end |
+| boost_window_low: Slower boost loop's unity-gain frequency over the closed loop's (every corner) | at least 1 ratio | 2.683 ratio | 2.6195 ratio (ff_cold) | met | extracted front end |
+| boost_window_high: Main non-dominant pole (phase 135 deg down) over the faster boost loop's unity-gain frequency (every corner) | at least 1 ratio | 21.78 ratio | 17.026 ratio (ss_cold) | met | extracted front end |
+| noise_fast_hot: Input-referred noise at ff, bcs, 1.08 V, 105 C | at most 170 uV |  | 161.32 uV (ff_cold temp=105 vdd=1.08) | met | extracted front end |
+| noise_fast_hot_high: Input-referred noise at ff, bcs, 1.32 V, 105 C | at most 170 uV |  | 158.85 uV (ff_cold temp=105) | met | extracted front end |
+| model_settling: Model against transistors: time shift of a full-scale step 10 ns into phi2 (every corner) | -2 to 2 ns | 0.5027 ns | 1.8612 ns (ss_cold) | met | model and extracted front end |
+| vcm_kick: Largest deviation of the vcm pin from its mean over a late cycle at zero input (every corner) | at most 20 mV | 11.69 mV | 13.548 mV (ff_cold) | met | extracted front end |
+| zero_residual: Zero-mode sample with full scale on the taps, less the sample with both taps on vinn's tap, at the output (every corner) | -60 to 60 uV | -28.51 uV | -28.514 uV (tt) | met | extracted front end |
 | headroom: Least Vds - Vdsat of the output branches and both boosters (every corner and the fast-hot crossing) | at least 30 mV | 37.39 mV | 19.09 mV (ss_hot) | missed, open | extracted front end |
-| cascode_current: Least rising-side cascode current in a 75 mV step | at least 30 uA | 48.31 uA | 43.972 uA (ff_cold) | met | extracted front end |
-| cascode_current_82: Least rising-side cascode current in an 82 mV step | at least 30 uA | 42.16 uA | 37.493 uA (ff_cold) | met | extracted front end |
-| step_error: Settled 300 mV step against 4 x 75 mV, the worse of a rising and a falling step (every corner) | -0.5 to 0.5 % | -0.1378 % | -0.24877 % (ff_hot) | met | extracted front end |
+| cascode_current: Least rising-side cascode current in a 75 mV step | at least 30 uA | 48.27 uA | 44.066 uA (ff_cold) | met | extracted front end |
+| cascode_current_82: Least rising-side cascode current in an 82 mV step | at least 30 uA | 41.95 uA | 37.36 uA (ff_cold) | met | extracted front end |
+| step_error: Settled 300 mV step against 4 x 75 mV, the worse of a rising and a falling step (every corner) | -0.5 to 0.5 % | -0.1297 % | -0.23362 % (ff_hot) | met | extracted front end |
 | boost_n_gain: boost_n alone, open-loop differential DC gain | at least 40 dB | 48.78 dB | 46.711 dB (ss_hot) | met | the drawn cell alone, extracted |
 | boost_p_gain: boost_p alone, open-loop differential DC gain | at least 40 dB | 49.83 dB | 45.648 dB (ss_hot) | met | the drawn cell alone, extracted |
 | ota_gain: OTA alone, open-loop differential DC gain with its cascode gates held at vbnc and vbpc | at least 40 dB | 46.41 dB | 43.368 dB (ss_hot) | met | the drawn cell alone, extracted |
-| clkgen_early: clkgen alone on the sampler's and the cmfb's gates: p1d's fall less p1e's fall at 50 % of vdd | at least 0.5 ns | 1.242 ns | 0.8416 ns (ff_cold) | met | the drawn cell alone, extracted |
-| clkgen_p2: clkgen alone on the sampler's and the cmfb's gates: p2's rise less p1d's fall at 50 % of vdd | at least 0 ns | 1.954 ns | 1.1448 ns (ss_hot) | met | the drawn cell alone, extracted |
-| sampler_gain: sampler alone, extracted differential charge gain from the plates to the outputs, summing nodes held by bench amplifiers | 3.996 to 4.004 ratio | 4 ratio | 3.9999 ratio (ff_cold) | met | the drawn cell alone, extracted |
+| clkgen_early: clkgen alone on the sampler's and the cmfb's gates: p1d's fall less p1e's fall at 50 % of vdd | at least 0.5 ns | 1.242 ns | 0.8419 ns (ff_cold) | met | the drawn cell alone, extracted |
+| clkgen_p2: clkgen alone on the sampler's and the cmfb's gates: p2's rise less p1d's fall at 50 % of vdd | at least 0 ns | 1.974 ns | 1.1625 ns (ss_hot) | met | the drawn cell alone, extracted |
+| sampler_gain: sampler alone, extracted differential charge gain from the plates to the outputs, summing nodes held by bench amplifiers | 3.996 to 4.004 ratio | 4 ratio | 4 ratio (ff_cold) | met | the drawn cell alone, extracted |
 | bias_lines: bias alone, largest difference of vbp, vbpc, vbn, vbnc and vcmi from the schematic bias in the same run | at most 10 mV | 0.001 mV | 0.001 mV (tt) | met | the drawn cell alone, extracted |
 | cmfb_ctl: cmfb alone, settled ctl against the schematic cmfb's in the same run | at most 5 mV | 1.54 mV | 1.823 mV (ff_cold) | met | the drawn cell alone, extracted |
 

@@ -141,3 +141,25 @@ commit a47fb2b, which adds only records and a shared picture helper to 4f7796d, 
 exit 0: `signoff/operating.toml` 132 s, the wattsense rows 1358 s and its faults 95 s. The run on
 commit 7340305 (documents and a configuration comment more) took 1614 s with exit 0:
 `signoff/operating.toml` 140 s, the wattsense rows 1430 s and its faults 124 s.
+
+The clean-clone run on commit e9e8744, whose sampler lost the summing-node switches' PMOS
+partners and which adds the row noise_fast_hot_high, took 836 s with exit 0:
+`signoff/operating.toml` 70 s, the wattsense rows 732 s and its faults 68 s. Every bench ran in
+about half its time of the run on 4f7796d:
+
+| Bench | Runs | Time (s) |
+|---|---|---|
+| startup | 4 | 1108 |
+| gain | 120 | 1094 |
+| staircase | 4 | 731 |
+| startup_mismatch | 12 | 584 |
+| staircase_mismatch | 12 | 520 |
+| zero_edges | 2 | 480 |
+| offset | 30 | 225 |
+| settling | 4 | 158 |
+
+The machine made the change, not the circuit. On the day of that run, with nothing else on the
+machine but the two runs, `signoff sim signoff/wattsense.toml staircase --corner tt` took 152 s
+on commit 894dfe0, whose sampler still had the partners, and 147 s on e9e8744. The first
+clean-clone run on commit 895c5c6 stopped after 14 minutes with the wake-up bench's operating
+point failed at ss_cold (doc/notes/noise-top-of-the-supply.md).

@@ -85,6 +85,11 @@ limit. Its vcmi is 0.39 V, where the partner hardly conducted, so the change lea
 where it was. No row holds it, because a corner with ss transistors and bcs passives would run
 every row of the configuration.
 
+The clean-clone CI run on commit e9e8744 read 158.85 uV on noise_fast_hot_high, 161.32 uV on
+noise_fast_hot and 134.81 to 153.60 uV on the noise row at the four corners, with settling at
+most 39.54 ns (ss_hot) and step_error -0.179 % at sf. The settling bench at the sf crossing
+settles the falling step to -299.46 mV (doc/crossings.rst).
+
 ## Side effects
 
 The first clean-clone CI run on commit 895c5c6 failed the rows startup and startup_valid at

@@ -258,3 +258,11 @@ was taken back a second time. The runs were `signoff sim signoff/wattsense.toml 
 and the startup_mismatch run above, each on the netlist of its attempt. A settled output common
 mode within 20 mV at every draw needs d narrowed without moving its mean, or a loop whose
 refresh level follows the ctl that the branches need.
+
+The sampler later lost the two PMOS partners of its summing-node switches
+(doc/notes/noise-top-of-the-supply.md), and every device after them takes another draw. In the
+clean-clone CI run on commit e9e8744 every seed of startup_mismatch woke within 8 to 11 cycles,
+and the first sample of the gain bench lay -88.0 to +74.1 mV from vcm. The run deck of seed 1 at
+tt on the commit before, rerun with ngspice with the partners kept but their gates tied to vdda,
+so that the draws stay, still did not wake. The row is therefore met on these draws only, and d
+keeps the spread estimated above.
