@@ -505,8 +505,10 @@ locked rows first and then the project's rows in the order of `signoff/wattsense
 longest of them come first. The runs of the day before took 1511 to 1614 s. The machine, not the
 circuit, makes the difference: the staircase deck at tt took 152 s on commit 894dfe0, whose
 sampler still had the PMOS partners, and 147 s on e9e8744, both on the day of this run, against
-about 420 s a run in the ledger of the run on 4f7796d. doc/notes/ci-time.md holds the ledgers and
-the attempts.
+about 420 s a run in the ledger of the run on 4f7796d. A clean-clone run on commit 57892b9, which
+adds only the records of that run, took 839 s with exit 0 and the same figures, and `make main`
+on a fresh clone of it with a HOME of its own ended with exit 0 in 3 min 18 s, with the
+staircase at tt at 0.1007 % FS. doc/notes/ci-time.md holds the ledgers and the attempts.
 
 ## Documents
 

@@ -8,8 +8,8 @@ against the specification's 170 uV, with 153.5 uV from the phi1 charge and 84.4 
 amplify phase (`signoff sim signoff/wattsense.toml noise --corner ff_cold` on commit 894dfe0,
 which adds this case as the row noise_fast_hot_high, the seven drawn cells extracted). At
 1.08 V the same devices gave 167.0 uV (141.6 and 88.6 uV). From 1.08 to 1.32 V the phi1 term
-grew by 12 uV in the 10 MHz to 1 GHz decades of the island charge's spectrum, which points to
-thermal noise sampled in phi1.
+grew by 12 uV, nine tenths of it in power between 10 MHz and 1 GHz of the island charge's
+spectrum (the ngspice reruns below), which points to thermal noise sampled in phi1.
 
 ## Cause
 
@@ -48,9 +48,9 @@ partner), a time constant of about 5 ns on the island against about 50 ns of p1e
 removed from `netlist/sampler.spice` and from the drawing, and the sampler loses its p1eb pin.
 clkgen keeps p1eb, which drives p1e and the p1d delay.
 
-A longer NMOS switch was weighed as well. The kit's halo makes the 0.13 um device the weakest:
-2/0.18 um conducts 0.418 mS at sf and 2/0.26 um 0.461 mS, for 1.4 and 2 times the gate area. The
-NMOS alone had enough conductance, so its size stays.
+A longer NMOS switch was weighed as well. In the kit's model the 0.13 um device conducts least
+for its W/L: at sf 2/0.18 um conducts 0.418 mS and 2/0.26 um 0.461 mS, for 1.4 and 2 times the
+gate area. The NMOS of 2/0.13 um had enough conductance, so its size stays.
 
 ## Attempts
 
