@@ -117,8 +117,8 @@ sf to 0.55 V, where the NMOS switch resets the island alone, and the partner was
 for its noise (noise pass below).
 
 The configuration holds noise at the fast-hot crossing (row noise_fast_hot) and with the same
-devices at 1.32 V (row noise_fast_hot_high). Its saturation margin is the corner ff_hot of
-``signoff/operating.toml``.
+devices at 1.32 V (row noise_fast_hot_high). The saturation margin of the fast-hot crossing is the
+corner ff_hot of ``signoff/operating.toml``.
 
 Second pass
 -----------
@@ -220,8 +220,8 @@ row of settling, which gates nothing, is missed there as at every corner.
      - -0.150
      - 9
 
-The fall at x_sf now settles to -300.22 mV (-279.30 mV in the first pass, before the summing-node
-switch had its PMOS partner).
+In this pass the fall at x_sf settled to -300.22 mV (-279.30 mV in the first pass, before the
+summing-node switch had its PMOS partner).
 
 Noise pass
 ----------
@@ -277,6 +277,6 @@ holds it, because a corner with ss transistors and bcs passives would run every 
 configuration there. With the PMOS partners of the summing-node switches, fast transistors at
 1.2 and 1.32 V read 170.95 and 175.15 uV (doc/notes/noise-top-of-the-supply.md).
 
-Without the partner the settling bench at x_sf on the same commit (``signoff sim
+Without the partner the settling bench at x_sf on commit e9e8744 (``signoff sim
 sweeps/crossings.toml settling --corner x_sf``) settles the falling step to -299.46 mV and the
 rising one to +299.61 mV, within 31.3 ns, so the NMOS switch alone resets the island there.

@@ -163,6 +163,7 @@ machine but the two runs, `signoff sim signoff/wattsense.toml staircase --corner
 on commit 894dfe0, whose sampler still had the partners, and 147 s on e9e8744. The first
 clean-clone run on commit 895c5c6 stopped after 14 minutes with the wake-up bench's operating
 point failed at ss_cold (doc/notes/noise-top-of-the-supply.md).
+
 The clean-clone run on commit 57892b9, which adds only the records of the run on e9e8744, took
 839 s with exit 0 and the same figures: `signoff/operating.toml` 77 s, the wattsense rows 732 s
 and its faults 58 s.
