@@ -508,7 +508,10 @@ sampler still had the PMOS partners, and 147 s on e9e8744, both on the day of th
 about 420 s a run in the ledger of the run on 4f7796d. A clean-clone run on commit 57892b9, which
 adds only the records of that run, took 839 s with exit 0 and the same figures, and `make main`
 on a fresh clone of it with a HOME of its own ended with exit 0 in 3 min 18 s, with the
-staircase at tt at 0.1007 % FS. doc/notes/ci-time.md holds the ledgers and the attempts.
+staircase at tt at 0.1007 % FS. The last clean-clone run, on commit fa32ffa (documents and the
+pending list's wording only), took 815 s with exit 0 and the same verdicts: `signoff/operating.toml`
+81 s, and `signoff/wattsense.toml` 711 s for its rows and 62 s for its faults.
+doc/notes/ci-time.md holds the ledgers and the attempts.
 
 ## Documents
 

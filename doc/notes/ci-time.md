@@ -167,3 +167,7 @@ point failed at ss_cold (doc/notes/noise-top-of-the-supply.md).
 The clean-clone run on commit 57892b9, which adds only the records of the run on e9e8744, took
 839 s with exit 0 and the same figures: `signoff/operating.toml` 77 s, the wattsense rows 732 s
 and its faults 58 s.
+
+The clean-clone run on commit fa32ffa (documents and the pending list's wording) took 815 s with
+exit 0 and the same verdicts: `signoff/operating.toml` 81 s, the wattsense rows 711 s and its
+faults 62 s.
